@@ -1,0 +1,204 @@
+namespace eval measure {}
+
+proc measure::number {value} {
+    expr {[string is double -strict $value] && ![regexp -nocase {nan|inf} $value]}
+}
+
+# name = number lines of an ngspice log, as {name {v1 v2 ...}}
+proc measure::figures {text names} {
+    set found [dict create]
+    foreach name $names {
+        dict set found $name {}
+    }
+    foreach line [split $text \n] {
+        if {![regexp {^\s*([A-Za-z_]\w*)\s*=\s*(\S+)\s*$} $line -> name value]} {
+            continue
+        }
+        if {$name ni $names} {
+            continue
+        }
+        if {![number $value]} {
+            error "figure $name is not a number: $value"
+        }
+        dict lappend found $name $value
+    }
+    dict for {name values} $found {
+        if {[llength $values] == 0} {
+            error "figure $name is missing"
+        }
+    }
+    return $found
+}
+
+# least-squares line y = a + b x, as {b a}
+proc measure::fit {xs ys} {
+    set n [llength $xs]
+    if {$n < 2 || $n != [llength $ys]} {
+        error "a line needs two or more points in matching lists ($n x, [llength $ys] y)"
+    }
+    set sx 0.0; set sy 0.0; set sxx 0.0; set sxy 0.0
+    foreach x $xs y $ys {
+        set sx [expr {$sx + $x}]
+        set sy [expr {$sy + $y}]
+        set sxx [expr {$sxx + $x * $x}]
+        set sxy [expr {$sxy + $x * $y}]
+    }
+    set den [expr {$n * $sxx - $sx * $sx}]
+    if {$den == 0} {
+        error "a line needs two distinct x values"
+    }
+    set b [expr {($n * $sxy - $sx * $sy) / $den}]
+    set a [expr {($sy - $b * $sx) / $n}]
+    return [list $b $a]
+}
+
+# error in dB of each output against the line fitted to the reference sweep
+proc measure::law_error {pins outs ref_pins ref_outs} {
+    if {[llength $pins] != [llength $outs]} {
+        error "levels and outputs differ in number"
+    }
+    lassign [fit $ref_pins $ref_outs] slope intercept
+    if {$slope <= 0} {
+        error "the reference sweep does not rise (slope $slope)"
+    }
+    set errors {}
+    foreach p $pins v $outs {
+        lappend errors [expr {($v - ($intercept + $slope * $p)) / $slope}]
+    }
+    return $errors
+}
+
+# rise between neighbouring levels
+proc measure::steps {outs} {
+    if {[llength $outs] < 2} {
+        error "steps need two or more levels"
+    }
+    set result {}
+    foreach v [lrange $outs 0 end-1] w [lrange $outs 1 end] {
+        lappend result [expr {$w - $v}]
+    }
+    return $result
+}
+
+# largest value and its index
+proc measure::worst {values} {
+    if {[llength $values] == 0} {
+        error "no values to pick from"
+    }
+    set best 0
+    set i 0
+    foreach value $values {
+        if {![number $value]} {
+            error "not a number: $value"
+        }
+        if {$value > [lindex $values $best]} {
+            set best $i
+        }
+        incr i
+    }
+    return [list [lindex $values $best] $best]
+}
+
+# subcircuit definitions of a netlist, as {name {ports lines}}
+proc measure::subcircuits {text} {
+    set text [regsub -all {\n\s*\+} $text " "]
+    set result [dict create]
+    set name ""
+    foreach line [split $text \n] {
+        set line [string trim $line]
+        if {$line eq "" || [string index $line 0] eq "*"} {
+            continue
+        }
+        set words [regexp -all -inline {\S+} [string tolower $line]]
+        switch -- [lindex $words 0] {
+            .subckt {
+                set name [lindex $words 1]
+                set ports {}
+                foreach word [lrange $words 2 end] {
+                    if {[string first = $word] >= 0 || $word eq "params:"} {
+                        break
+                    }
+                    lappend ports $word
+                }
+                dict set result $name [list $ports {}]
+            }
+            .ends {
+                set name ""
+            }
+            default {
+                if {$name ne ""} {
+                    lassign [dict get $result $name] ports lines
+                    lappend lines $words
+                    dict set result $name [list $ports $lines]
+                }
+            }
+        }
+    }
+    return $result
+}
+
+# collector and emitter node of every npn13G2 below an instance, as {path c e}
+proc measure::npn_pairs {text top_instance top_cell top_nodes} {
+    set cells [subcircuits $text]
+    set pairs {}
+    npn_walk $cells $top_instance [string tolower $top_cell] [string tolower $top_nodes] pairs
+    return $pairs
+}
+
+proc measure::npn_walk {cells path cell nodes pairs_name} {
+    upvar 1 $pairs_name pairs
+    if {![dict exists $cells $cell]} {
+        error "subcircuit $cell is not in the netlist"
+    }
+    lassign [dict get $cells $cell] ports lines
+    if {[llength $ports] != [llength $nodes]} {
+        error "$path: $cell has [llength $ports] ports, [llength $nodes] given"
+    }
+    set map [dict create]
+    foreach port $ports node $nodes {
+        dict set map $port $node
+    }
+    foreach words $lines {
+        set instance [lindex $words 0]
+        if {[string index $instance 0] ne "x"} {
+            continue
+        }
+        set args {}
+        foreach word [lrange $words 1 end] {
+            if {[string first = $word] >= 0} {
+                break
+            }
+            lappend args $word
+        }
+        set model [lindex $args end]
+        set local {}
+        foreach node [lrange $args 0 end-1] {
+            if {[dict exists $map $node]} {
+                lappend local [dict get $map $node]
+            } elseif {$node in {0 gnd}} {
+                lappend local 0
+            } else {
+                lappend local $path.$node
+            }
+        }
+        if {$model in {npn13g2 npn13g2l npn13g2v}} {
+            lappend pairs [list $path.$instance [lindex $local 0] [lindex $local 2]]
+        } elseif {[dict exists $cells $model]} {
+            npn_walk $cells $path.$instance $model $local pairs
+        } elseif {$model ni {rsil rppd rhigh cap_cmim cparasitic sg13_hv_nmos sg13_hv_pmos sg13_lv_nmos sg13_lv_pmos}} {
+            error "subcircuit $model is not in the netlist"
+        }
+    }
+}
+
+# nodes of one instance line in a netlist
+proc measure::instance_nodes {text name} {
+    set text [regsub -all {\n\s*\+} [string tolower $text] " "]
+    foreach line [split $text \n] {
+        set words [regexp -all -inline {\S+} $line]
+        if {[lindex $words 0] eq [string tolower $name]} {
+            return [lrange $words 1 end-1]
+        }
+    }
+    error "instance $name is not in the netlist"
+}

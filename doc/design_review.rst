@@ -1,0 +1,91 @@
+Design review
+=============
+
+The plan was reviewed before design by readers who had only the specification, the locked rows and the plan. A
+second reading of the plan added cases S1 and S2. This table keeps each finding with the fix taken and the bench or
+run that covers it. The status column says what the first transistor-level chain shows today, from schematic
+simulation.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 12 26 26
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix or reason for none
+     - Covered by, and status
+   * - R1
+     - Stage gain ignored the npn13G2 emitter resistance (28.5 ohm at Nx = 1), so a stage gave 8.2 to 8.9 dB and
+       drifted -0.7 dB cold and +0.6 dB hot.
+     - blocks slope and conformance
+     - Pairs of 8 separate instances a side, loads sized for 10 dB with re and the real load, 0.1 dB drift budget
+       a stage.
+     - limiter bench at every corner (project row limiter_drift), slope and law rows. The tile gives 10.0 dB at tt.
+       Hot drift misses the 0.1 dB budget and is on the pending list.
+   * - R2
+     - Bias npn13G2s under PMOS mirrors sat near VDD - Vsg (2.4 to 2.6 V at 3.6 V), and an npn13G2 follower output
+       device would see up to 3.2 V.
+     - blocks vce
+     - hv NMOS cascodes on the delta-Vbe collectors and on the follower output device, whose cascode gate follows
+       VOUT. The start-up clears the cascodes' zero-current state.
+     - vce bench over every npn13G2 at 3.6 V at every corner, startup bench at every corner.
+   * - R3
+     - Rectifier spare collectors tied to VDD see about 1.8 V at any supply.
+     - blocks vce
+     - Spare collectors return to a diode-connected hv PMOS in the summer, matched to the summer input.
+     - vce bench.
+   * - R4
+     - The worst core VCE comes with signal: LIM1's RF-side device at the negative peak of -10 dBm sees
+       VDD - VB + Vbe, and the plan used 0.98 V for Vbe at -40 C where the kit gives 0.88 V.
+     - eats margin
+     - VDD - VB held within 0.5 V at every temperature by the ptat cell (0.43 to 0.48 V).
+     - vce bench takes the maximum over a whole run with no input, -10 dBm at 0.7 and 1.95 GHz, and the step.
+   * - R5
+     - REC0 on the LIM1 input node would sit 0.6 V above the follower level, saturate and lose the top 20 dB.
+     - blocks conformance at the top
+     - REC0 takes RFIN through its own cmim and is biased at the follower level (VF from the ptat cell).
+     - law and slope rows at -15 and -10 dBm, vce bench.
+   * - R6
+     - A model averaging each rectifier over a sine reads saturated steps 8 to 33 % low.
+     - blocks model agreement and slope
+     - The model's tables are to come from transient runs of the limiter tile. Codes from the model are committed
+       only after the model agreement row is met.
+     - not built yet: the model and the model_agreement row are on the pending list.
+   * - R7
+     - Six idling rectifiers put VOUT at 1.78 V at -10 dBm, above what the output passes at 3.0 V.
+     - blocks the top of the law at 3.0 V
+     - A seventh, undriven rectifier mirrored six times is taken off the sum.
+     - law rows at slow_cold and slow_hot at -10 dBm, supply and vce benches.
+   * - R8
+     - Rsum sat in series with the Sallen-Key's first resistor, so the filter fell to 106 MHz at slow_hot.
+     - blocks response at slow_hot
+     - The filter uses Rsum and the SUM node capacitance (0.3 pF) as its first section.
+     - step bench at slow_hot, ripple bench at fast_cold.
+   * - R9
+     - The trim failed good parts on flat sweep ends, and LIM5_CODE was left undefined.
+     - eats margin
+     - Rules written into the trim's description (monotonic test only from -50 to -10 dBm, LIM5_CODE from the law
+       below the last knee or held at mid-scale).
+     - not built yet: the trim and its tests are on the pending list.
+   * - R10
+     - CPU time was estimated, not measured.
+     - eats margin
+     - Levels held 10 ns, the reference sweep skipped at 27 C and 3.3 V.
+     - measured on the first chain and recorded in the README.
+   * - S1
+     - The rsil termination drifts from 57 to 74 ohm at slow process between 27 and 125 C, which raises the pad
+       voltage by about 1 dB hot and lowers it by 1 dB cold. An intercept coefficient taken from limiter runs alone
+       leaves this uncorrected, and a model without the source and termination divider is wrong hot and cold.
+     - blocks conformance at the temperature ends
+     - The law bench drives the whole chain through 50 ohm, so the divider is in every transistor figure. The
+       intercept coefficient was set to 0.31 mV/K on Rsum from whole-chain law runs at the four corners (the limiter
+       runs alone asked for 0.56 mV/K). The model is to carry the divider.
+     - law rows at every corner. A bench that fits the coefficient, and the model, are on the pending list.
+   * - S2
+     - A 1 us supply ramp can start the bias through the displacement current of the bias lines, so a dead start-up
+       would pass. A board regulator rising in 10 ms gives none of that help.
+     - blocks start-up
+     - The startup bench adds a 10 ms ramp and two runs at settled supply that begin in each zero-current state
+       (core off, cascodes off), held by bench clamps and released at 1 us. Every ratio is printed and judged.
+     - startup bench at every corner.

@@ -1,0 +1,100 @@
+Design failures
+===============
+
+Each entry is a failure met while building the first transistor-level chain, with its cause and the fix taken.
+Figures come from schematic simulations of the block named.
+
+Limiter, tail DAC and rectifier
+-------------------------------
+
+Stage gain high on the first cut
+   A 400 ohm load gave 10.38 dB at tt in the loaded limiter tile. The load was cut to 382 ohm (rsil l = 54.5 um),
+   which gives 10.02 dB.
+
+Rectifier step short
+   Ten unit sinks a pair gave a step of 173 uA, because the limited 1.95 GHz waveform is a rounded square that
+   delivers about 69 % of a tail instead of the ideal 7/9. Twelve units a pair give 206 uA.
+
+Spare-collector diode too narrow
+   A 20 um PMOS diode sat at VDD - 1.33 V and left the large rectifier devices at 0.34 V collector-emitter.
+   Widened to 40 um in the bench stand-in, and matched by the summer's SPARE diode.
+
+Hot gain drift over budget (open)
+   The tile gain falls 0.18 dB at tt and 125 C and 0.25 dB at slow_hot, against a budget of 0.1 dB. The pair's own
+   gain at 1.95 GHz falls 0.085 dB and the follower loss rises 0.09 dB, so the drift comes from the rsil RC poles
+   and the followers' 1/gm, not from re. One follower a side instead of two did not help.
+
+Bias
+----
+
+Zero-current states would not simulate from an initial condition
+   A run at settled VDD that started from .ic with uic stopped at its first time point with a step too small in
+   the npn13G2 instances (the self-heating temperature limit received NaN). The startup bench instead holds each
+   state with bench clamps through a 100 ns ramp and releases them at 1 us.
+
+Start-up overdrove the core cascodes
+   A strong start-up device (w = 1 um, l = 2 um) pulled the mirror gate hard, the cascode gate overshot and Q2
+   reached 1.70 V collector-emitter at fast_cold. The start-up device is now w = 0.5 um, l = 10 um (about one leg
+   current) and the cascode-gate diode is four times wider, which lowers the gate by 0.15 V. The worst start-up
+   VCE is 1.365 V.
+
+Start-up reference taken with the clamps closed
+   The clamp control source had no DC value, so the reference operating point had the core clamped and the ratio
+   read 1e12. The control source now has a DC value of 0.
+
+Output side
+-----------
+
+Follower phase margin 38 deg
+   The Miller-compensated second stage was too slow (200 uA, l = 1 um) and the nulling resistor was near 1/gm.
+   Fixed with 400 uA, l = 0.5 um and a larger rsil nulling resistor, giving 78 deg on the follower alone.
+
+Single-stage follower could not reach 1.6 V
+   The driver node must sit at VOUT + Vbe (up to 2.5 V at 3.0 V), which starves a PMOS pair. The follower now has
+   two stages, with an NMOS common-source stage driving the npn13G2 base.
+
+Cascode bias off its rail
+   A PMOS diode of w = 1 um, l = 6 um needed 3.1 V at 25 uA and left the summer cascodes fully on. Resized to
+   w = 1.6 um, l = 1 um.
+
+SUMIN pulled to VDD - 1.76 V at 1.8 mA
+   A cascode bias only 1.38 V below VDD pushed the fold mirror into deep triode. The bias now sits about 1.65 V below
+   VDD, which still leaves the cascode in saturation at 0.3 mA.
+
+Fold gain 0.97
+   Channel-length modulation in the six NMOS replica sinks against the swing on SUM. Fixed to 0.985 with l = 2 um.
+   A cascode was not used because SUM must reach 0.4 V.
+
+Follower loop broken at INN read nothing useful
+   With INN held, the path through C1 and R2 back to INP is a positive loop that oscillates on its own. The loop is
+   broken at the follower's output pin, where both paths pass, and read by double injection.
+
+Follower output device saturated at VOUT = 1.6 V, slow_cold, 3.0 V (open)
+   Body effect in the hv NMOS cascode (bulk at VSS) puts its source at 1.76 V with the gate at VDD, so the npn13G2
+   is saturated at the top of the output range. The law needs 1.4 V, which is reached.
+
+Whole chain
+-----------
+
+Law low at slow_cold with the planned intercept current
+   With a PTAT intercept current of 169 uA (0.56 mV/K on Rsum), the first chain read 1.5 to 2.2 dB low at slow_cold
+   and 0.5 to 1.0 dB high at slow_hot against the 27 C, 3.3 V line, so the whole chain drifts much less than the
+   limiter knee alone. Its output moved about -36 mV at -40 C and +18 mV at 125 C, which a coefficient of about
+   0.31 mV/K splits evenly. The intercept mirror was cut from 6.75 to 3.75 units (94 uA at 27 C). The constant part
+   of the intercept does not enter the law error, which is taken against a line of the same process.
+
+Slope spread over mismatch
+   The first chain read 19.1 to 22.2 mV/dB over ten mismatch samples at tt, with the typical codes. Every rectifier
+   tail and every limiter tail copied one small reference device (w = 2 um, l = 1 um, about 5 % of current
+   spread each), and the slope DAC's 1 uA unit sinks (w = 0.5 um, l = 2 um) ran in weak inversion. The slope DAC
+   sinks and the ZTAT reference now use l = 8 um at the same ratio, and both the SB and the NB reference are eight
+   units at eight times the current. The slope DAC's output mirror was also set to 1.95 of the sum, which moved the
+   tt slope from 20.5 to 19.9 mV/dB at the mid-scale code.
+
+Ten millisecond supply ramp of the whole macro stops in ngspice
+   A 10 ms ramp of VDD over the whole macro stops near 0.7 V (about 2.1 ms) with a time step too small in an
+   npn13G2, whichever the time step limit (20, 5, 2 or 1 us) and with trap integration or looser tolerances. The
+   kit's HBT model runs self-heating, and its temperature limit receives NaN while the devices barely conduct. The
+   10 ms ramp is run instead on the bias cells with the MOS loads of their bias lines (startup_slow), and the whole
+   macro is started from each zero-current state at settled supply (startup). A larger gmin got past the point but
+   was not kept, because its leakage is of the order of the displacement current that the slow ramp must be free of.

@@ -1,0 +1,81 @@
+MOULT
+=====
+
+MOULT is an RF successive-detection logarithmic amplifier, a hard macro on IHP SG13G2. It is the power detector of
+an analog predistortion loop in a small-cell transmitter. It senses 0.7 to 2.7 GHz at its 50 ohm input and gives
+20 mV/dB at VOUT, from a 3.0 to 3.6 V supply and from -40 to 125 C. It has no digital logic: its trim codes are
+static pins.
+
+Five AC-coupled npn13G2 limiters amplify the input. Six full-wave rectifiers read the input and each limiter
+output, and their currents are folded onto a 1 kohm rsil summing resistor, less the standing current of a seventh,
+idle rectifier. A PTAT intercept current is added there. A second-order Sallen-Key follower, whose first resistor
+is the summing resistor, filters the sum into VOUT. Each limiter tail comes from its own 4-bit current DAC, and a
+5-bit DAC scales the rectifier currents, which are VBG over an rsil resistor, to set the slope.
+
+```
+RFIN --+-- term 50R -- VSS
+       +-Cc-> LIM1 -> LIM2 -> LIM3 -> LIM4 -> LIM5
+       +-Cc-> REC0    REC1    REC2    REC3    REC4    REC5        (core)
+       REC0..REC5 --> summer fold --+-- Rsum 1k -- VSS
+       idle replica x 6 ----------->|
+       PTAT intercept ------------->+-- Sallen-Key (Rsum first) -- follower --> VOUT
+ptat + start-up -> NB/NC (5 x tail_dac, follower sinks), VB, VF, intercept
+VBG -> ztat (VBG across rsil) -> slope_dac (SLOPE_CODE) -> SB/SC (rectifier tails)
+```
+
+Ports
+-----
+
+| Port | Direction | Function |
+|---|---|---|
+| RFIN | input | RF input, 50 ohm rsil to VSS on chip; the source is AC-coupled off chip |
+| VOUT | output | log output, 0.4 to 1.6 V into 1 kohm and 2 pF |
+| VBG | input | bandgap voltage from the host, 1.20 V, gate input |
+| LIM1_CODE[3:0] to LIM5_CODE[3:0] | input | stage gain codes, static CMOS at VDD levels |
+| SLOPE_CODE[4:0] | input | slope code, static CMOS at VDD levels |
+| VDD, VSS | supply | 3.0 to 3.6 V |
+
+In SPICE the bus bits are single nodes (LIM1_CODE3 for LIM1_CODE[3]).
+
+Results
+-------
+
+RESULTS_TABLE
+
+Running it
+----------
+
+The project needs the `signoff` command (the sign-off tool of this workplace), ngspice 45, xschem and the IHP SG13G2
+kit under `$PDK_ROOT`, as installed on the machine image; `.ci/run` installs the Debian packages it uses (tcl,
+tcllib, make, rsync). Only a verdict of SIGNOFF PASS, the last line of `signoff run`, is signed off; SIGNOFF OPEN
+means that every miss is on the list in `signoff/pending`.
+
+The main job, a transfer sweep at tt printed as VOUT against input power:
+
+    make sweep
+
+The tests, on a fresh machine:
+
+    bash .ci/run
+
+`.ci/run` netlists every schematic, runs the Tcl tests (`make test`), runs `signoff run signoff/moult.toml`
+whole, prints `signoff/pending` and fails on SIGNOFF FAIL or ERROR.
+
+Design files
+------------
+
+| Folder | Contents |
+|---|---|
+| xschem/ | leaf schematics and symbols: term, limiter, tail_dac, rectifier, ptat, ztat, slope_dac, summer, follower, filter |
+| spice/ | hand-written levels above the leaves: core.spice and moult.spice |
+| benches/ | ngspice decks, one a bench, and the Tcl measurement code |
+| trim/ | codes.spice, the trim codes by process |
+| signoff/ | sign-off configuration, copies of the locked limits and corners, and the pending list |
+| tests/ | tcltest suites, with their inputs in tests/cases/ |
+| doc/ | design_review.rst and failures.rst |
+
+Every MOS is a 3.3 V (hv) device. The kit's MOS subcircuit fills in as, ad, ps and pd from w and ng when they are
+not given, so every MOS is simulated with its junction areas. Every npn13G2 is one Nx = 1 cell, and a larger device
+is several separate instances, because copies made with m share one mismatch draw. Long nets carry estimated wire
+loads as the kit's cparasitic. The trim codes in trim/codes.spice are mid-scale for every process and were written
+by hand, because the production trim has not run yet.
