@@ -87,9 +87,15 @@ Slope spread over mismatch
    The first chain read 19.1 to 22.2 mV/dB over ten mismatch samples at tt, with the typical codes. Every rectifier
    tail and every limiter tail copied one small reference device (w = 2 um, l = 1 um, about 5 % of current
    spread each), and the slope DAC's 1 uA unit sinks (w = 0.5 um, l = 2 um) ran in weak inversion. The slope DAC
-   sinks and the ZTAT reference now use l = 8 um at the same ratio, and both the SB and the NB reference are eight
-   units at eight times the current. The slope DAC's output mirror was also set to 1.95 of the sum, which moved the
-   tt slope from 20.5 to 19.9 mV/dB at the mid-scale code.
+   sinks and the ZTAT reference now use l = 8 um at the same ratio, and the SB reference is eight units at eight
+   times the current. The slope DAC's output mirror was also set to 1.95 of the sum, which moved the
+   tt slope from 20.5 to 19.9 mV/dB at the mid-scale code. The spread fell to 19.0 to 21.2 mV/dB, still two samples
+   of ten outside, and stays on the pending list.
+
+Eight-unit NB reference broke the operating point
+   Making the NB reference eight units at 200 uA, fed by an eight times wider PMOS mirror on the PTAT gate line,
+   narrowed the slope spread a little (19.5 to 21.4 mV/dB), but the operating point of the whole chain then failed
+   at fast_cold and at tt with 3.6 V, and the 10 ms ramp stopped at 4.7 ms. The change was taken out.
 
 Ten millisecond supply ramp of the whole macro stops in ngspice
    A 10 ms ramp of VDD over the whole macro stops near 0.7 V (about 2.1 ms) with a time step too small in an

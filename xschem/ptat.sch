@@ -199,7 +199,7 @@ C {lab_pin.sym} 600 1230 2 0 {name=lQD_197 lab=VSS}
 N 580 1200 600 1200 {lab=VSS}
 C {lab_pin.sym} 600 1200 2 0 {name=lQD_199 lab=VSS}
 T {one vbe under the cascode gate} 630 1155 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 1080 1200 0 0 {name=MP4 l=2u w=128u ng=16 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1080 1200 0 0 {name=MP4 l=2u w=16u ng=2 m=1 model=sg13_hv_pmos spiceprefix=X}
 N 1100 1230 1120 1230 {lab=NB}
 C {lab_pin.sym} 1120 1230 2 0 {name=lMP4_203 lab=NB}
 N 1060 1200 1040 1200 {lab=pb}
@@ -208,8 +208,8 @@ N 1100 1170 1120 1170 {lab=VDD}
 C {lab_pin.sym} 1120 1170 2 0 {name=lMP4_207 lab=VDD}
 N 1100 1200 1120 1200 {lab=VDD}
 C {lab_pin.sym} 1120 1200 2 0 {name=lMP4_209 lab=VDD}
-T {eight mirror units, 200 uA into the nb reference} 1150 1155 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 40 1400 0 0 {name=MNC0 l=0.45u w=16u ng=8 m=1 model=sg13_hv_nmos spiceprefix=X}
+T {25 uA into the nb reference} 1150 1155 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 40 1400 0 0 {name=MNC0 l=0.45u w=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 N 60 1370 80 1370 {lab=NB}
 C {lab_pin.sym} 80 1370 2 0 {name=lMNC0_213 lab=NB}
 N 20 1400 0 1400 {lab=NC}
@@ -218,8 +218,8 @@ N 60 1430 80 1430 {lab=nbs}
 C {lab_pin.sym} 80 1430 2 0 {name=lMNC0_217 lab=nbs}
 N 60 1400 80 1400 {lab=VSS}
 C {lab_pin.sym} 80 1400 2 0 {name=lMNC0_219 lab=VSS}
-T {cascode of the eight units} 110 1355 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 560 1400 0 0 {name=MNB0 l=1u w=16u ng=8 m=1 model=sg13_hv_nmos spiceprefix=X}
+T {unit cascode} 110 1355 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 560 1400 0 0 {name=MNB0 l=1u w=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 N 580 1370 600 1370 {lab=nbs}
 C {lab_pin.sym} 600 1370 2 0 {name=lMNB0_223 lab=nbs}
 N 540 1400 520 1400 {lab=NB}
@@ -228,7 +228,7 @@ N 580 1430 600 1430 {lab=VSS}
 C {lab_pin.sym} 600 1430 2 0 {name=lMNB0_227 lab=VSS}
 N 580 1400 600 1400 {lab=VSS}
 C {lab_pin.sym} 600 1400 2 0 {name=lMNB0_229 lab=VSS}
-T {eight units, diode through its cascode, so every tail follows it to about 1.5 %} 630 1355 0 0 0.2 0.2 {}
+T {unit sink, diode through its cascode} 630 1355 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 1080 1400 0 0 {name=MP5 l=2u w=16u ng=2 m=1 model=sg13_hv_pmos spiceprefix=X}
 N 1100 1430 1120 1430 {lab=NC}
 C {lab_pin.sym} 1120 1430 2 0 {name=lMP5_233 lab=NC}

@@ -40,7 +40,25 @@ In SPICE the bus bits are single nodes (LIM1_CODE3 for LIM1_CODE[3]).
 Results
 -------
 
+The table gives every row of the specification and the project's own rows as measured on the schematic netlists
+(no layout is drawn yet), at the four sign-off corners. Every figure comes from the sign-off run of `.ci/run`
+named under the table (`signoff run signoff/moult.toml`, report in `build/signoff/moult/spec/`), and the table was
+printed from that run's `values.csv` by `tclsh benches/results.tcl`. Where a bench prints a figure at several levels
+or samples, the cell gives its range. Rows on the model print nothing yet, because the model is not built.
+
 RESULTS_TABLE
+
+Rows that are not met, and parts not built yet, are listed with their reasons in `signoff/pending`, which CI
+prints. The codes are mid-scale for every process, so these figures are untrimmed.
+
+The transfer curve at tt from the same run (bench slope, schematic):
+
+TRANSFER_TABLE
+
+CPU time
+--------
+
+CPU_TIME
 
 Running it
 ----------
