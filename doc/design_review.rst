@@ -3,8 +3,8 @@ Design review
 
 The plan was reviewed before design by readers who had only the specification, the locked rows and the plan. A
 second reading of the plan added cases S1 and S2. This table keeps each finding with the fix taken and the bench or
-run that covers it. The status column says what the first transistor-level chain shows today, from schematic
-simulation.
+run that covers it. The last column names the bench or run and what the first transistor-level chain shows in the CI
+run that the README names, from schematic simulation.
 
 .. list-table::
    :header-rows: 1
@@ -21,15 +21,15 @@ simulation.
      - blocks slope and conformance
      - Pairs of 8 separate instances a side, loads sized for 10 dB with re and the real load, 0.1 dB drift budget
        a stage.
-     - limiter bench at every corner (project row limiter_drift), slope and law rows. The tile gives 10.0 dB at tt.
-       Hot drift misses the 0.1 dB budget and is on the pending list.
+     - limiter bench at every corner (project row limiter_drift), slope and law rows. The loaded tile gives
+       10.05 dB at tt and drifts -0.14 dB at slow_hot, which misses the budget and is on the pending list.
    * - R2
      - Bias npn13G2s under PMOS mirrors sat near VDD - Vsg (2.4 to 2.6 V at 3.6 V), and an npn13G2 follower output
        device would see up to 3.2 V.
      - blocks vce
      - hv NMOS cascodes on the delta-Vbe collectors and on the follower output device, whose cascode gate follows
        VOUT. The start-up clears the cascodes' zero-current state.
-     - vce bench over every npn13G2 at 3.6 V at every corner, startup bench at every corner.
+     - vce bench over all 242 npn13G2 at 3.6 V at every corner (highest 1.26 V), startup bench at every corner.
    * - R3
      - Rectifier spare collectors tied to VDD see about 1.8 V at any supply.
      - blocks vce
@@ -72,7 +72,8 @@ simulation.
      - CPU time was estimated, not measured.
      - eats margin
      - Levels held 10 ns, the reference sweep skipped at 27 C and 3.3 V.
-     - measured on the first chain and recorded in the README.
+     - measured on the first chain: 3 min 54 s of CPU for one tt sweep, 31 min for the whole CI run on 8 cores.
+       Recorded in the README.
    * - S1
      - The rsil termination drifts from 57 to 74 ohm at slow process between 27 and 125 C, which raises the pad
        voltage by about 1 dB hot and lowers it by 1 dB cold. An intercept coefficient taken from limiter runs alone
