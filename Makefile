@@ -6,7 +6,7 @@ export PDK := ihp-sg13g2
 # xschem needs a writable .xschem under HOME, and fails now and then when many start at once
 XSCHEM := HOME=$(CURDIR)/build/home xschem -n -s -q -x --rcfile xschemrc --tcl 'set top_is_subckt 1; set undo_type memory'
 
-.PHONY: all netlists sweep test signoff clean
+.PHONY: all netlists sweep test signoff plots clean
 
 all: netlists
 
@@ -26,6 +26,11 @@ test:
 
 signoff: netlists
 	signoff run signoff/moult.toml
+
+# the committed plots, from the last whole sign-off run
+plots:
+	tclsh doc/plotdata.tcl build/signoff/moult/spec build/plots
+	gnuplot doc/plots.gp
 
 clean:
 	rm -rf build

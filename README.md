@@ -61,6 +61,12 @@ corner.
 Rows that are not met, and parts not built yet, are listed with their reasons in `signoff/pending`, which CI
 prints. The codes are mid-scale for every process, so these figures are untrimmed.
 
+The law at the four corners from the same run (bench law, schematic), drawn by `make plots`, which needs gnuplot (Debian's gnuplot-nox):
+
+![VOUT against input power](doc/transfer.png)
+
+![Law error against the 27 C, 3.3 V line](doc/law_error.png)
+
 The transfer curve at tt from the same run (bench slope, schematic):
 
 | Pin (dBm) | VOUT (V) |
@@ -87,8 +93,8 @@ Running it
 ----------
 
 The project needs the `signoff` command (the sign-off tool of this workplace), ngspice 45, xschem and the IHP SG13G2
-kit under `$PDK_ROOT`, as installed on the machine image; `.ci/run` installs the Debian packages it uses (tcl,
-tcllib, make, rsync). Only a verdict of SIGNOFF PASS, the last line of `signoff run`, is signed off; SIGNOFF OPEN
+kit under `$PDK_ROOT`, as installed on the machine image; `.ci/run` installs the Debian packages it uses (tcl and
+make). Only a verdict of SIGNOFF PASS, the last line of `signoff run`, is signed off; SIGNOFF OPEN
 means that every miss is on the list in `signoff/pending`.
 
 On a fresh machine, the first command installs what the project uses and runs the tests, and the second runs the
@@ -125,7 +131,7 @@ Design files
 | trim/ | codes.spice, the trim codes by process |
 | signoff/ | sign-off configuration, copies of the locked limits and corners, and the pending list |
 | tests/ | tcltest suites, with their inputs in tests/cases/ |
-| doc/ | design_review.rst and failures.rst |
+| doc/ | design_review.rst, failures.rst, and the plots with their generator (plotdata.tcl, plots.gp, `make plots`) |
 
 Every MOS is a 3.3 V (hv) device. The kit's MOS subcircuit fills in as, ad, ps and pd from w and ng when they are
 not given, so every MOS is simulated with its junction areas. Every npn13G2 is one Nx = 1 cell, and a larger device
