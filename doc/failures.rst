@@ -99,8 +99,10 @@ Eight-unit NB reference broke the operating point
 
 Ten millisecond supply ramp of the whole macro stops in ngspice
    A 10 ms ramp of VDD over the whole macro stops near 0.7 V (about 2.1 ms) with a time step too small in an
-   npn13G2, whichever the time step limit (20, 5, 2 or 1 us) and with trap integration or looser tolerances. The
-   kit's HBT model runs self-heating, and its temperature limit receives NaN while the devices barely conduct. The
-   10 ms ramp is run instead on the bias cells with the MOS loads of their bias lines (startup_slow), and the whole
-   macro is started from each zero-current state at settled supply (startup). A larger gmin got past the point but
-   was not kept, because its leakage is of the order of the displacement current that the slow ramp must be free of.
+   npn13G2, with time step limits of 20 and 5 us, with trap integration and with looser tolerances. With a 1 us
+   limit it ran for over ten minutes of CPU without finishing and was stopped. The kit's HBT model runs
+   self-heating, and its temperature limit receives NaN while the devices barely conduct. The 10 ms ramp is run
+   instead on the bias cells with the MOS loads of their bias lines (startup_slow), and the whole macro is started
+   from each zero-current state at settled supply (startup). A larger gmin (1e-10) was tried and stopped unfinished.
+   It was not pursued, because its leakage is of the order of the displacement current that the slow ramp must be
+   free of.

@@ -84,8 +84,8 @@ CPU time
 --------
 
 One transfer sweep at tt (bench slope, eight levels held 10 ns each at 1.95 GHz, 85 ns of transient on the whole
-macro) took 3 min 54 s of CPU, from `signoff sim signoff/moult.toml slope --corner tt --samples 0` on this 8-core
-machine. The whole `.ci/run` of the run named above took 31 min 26 s on 8 cores and 220 min of CPU. The longest
+macro) took 3 min 54 s of CPU on the first chain, from `signoff sim signoff/moult.toml slope --corner tt
+--samples 0` on this 8-core machine. The whole `.ci/run` of the run named above took 31 min 26 s on 8 cores and 220 min of CPU. The longest
 single runs are the law sweeps at the slow corners (two sweeps each) and the 10 ms ramp at the cold corners. A
 2-core machine was not tried; by the CPU total it would need close to two hours.
 
