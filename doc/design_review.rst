@@ -72,7 +72,7 @@ run that the README names, from schematic simulation.
      - CPU time was estimated, not measured.
      - eats margin
      - Levels held 10 ns, the reference sweep skipped at 27 C and 3.3 V.
-     - measured on the first chain: 3 min 54 s of CPU for one tt sweep, 31 min for the whole CI run on 8 cores.
+     - measured on the first chain: 3 min 54 s of CPU for one tt sweep, 19 to 31 min for the whole CI run on 8 cores.
        Recorded in the README.
    * - S1
      - The rsil termination drifts from 57 to 74 ohm at slow process between 27 and 125 C, which raises the pad

@@ -53,7 +53,8 @@ or samples, the cell gives its range. Rows on the model print nothing yet, becau
 | limiter_drift | >= -0.1, <= 0.1 | dB | 0 | -0.003619 | -0.1442 | -0.07873 |
 | startup_slow | >= 0.95, <= 1.05 |  | 1 | 1 | 1 | 1 |
 
-Run: `bash .ci/run` in a clean clone of commit 41899da on 2026-12-19, verdict SIGNOFF OPEN. The rows
+Run: `bash .ci/run` in a clean clone of commit bd52e94 on 2026-12-19, verdict SIGNOFF OPEN. An earlier run of the
+same circuits (commit 41899da) gave the same figures. The rows
 limiter_drift (loaded limiter tile gain against 27 C, 0.1 dB budget a stage) and startup_slow (10 ms supply ramp)
 are the project's own. slope_mismatch is ten fixed-seed mismatch samples at tt, and vce is taken at 3.6 V at every
 corner.
@@ -85,9 +86,10 @@ CPU time
 
 One transfer sweep at tt (bench slope, eight levels held 10 ns each at 1.95 GHz, 85 ns of transient on the whole
 macro) took 3 min 54 s of CPU on the first chain, from `signoff sim signoff/moult.toml slope --corner tt
---samples 0` on this 8-core machine. The whole `.ci/run` of the run named above took 31 min 26 s on 8 cores and 220 min of CPU. The longest
+--samples 0` on this 8-core machine. The whole `.ci/run` of the run named above took 19 min 23 s on 8 cores and 124 min of CPU, and the earlier
+run of the same circuits took 31 min 26 s and 220 min of CPU. The longest
 single runs are the law sweeps at the slow corners (two sweeps each) and the 10 ms ramp at the cold corners. A
-2-core machine was not tried; by the CPU total it would need close to two hours.
+2-core machine was not tried; by the CPU totals it would need one to two hours.
 
 Running it
 ----------
