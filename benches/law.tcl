@@ -1,8 +1,6 @@
 source [file join [file dirname [info script]] measure.tcl]
 
-set handle [open [file join $env(SIGNOFF_DIR) run.log]]
-set found [measure::figures [read $handle] {pin_dbm vout_v ref_vout_v}]
-close $handle
+set found [measure::figures [measure::slurp [file join $env(SIGNOFF_DIR) run.log]] {pin_dbm vout_v ref_vout_v}]
 
 set pins [dict get $found pin_dbm]
 if {[llength $pins] != 8 || [llength [dict get $found ref_vout_v]] != 8} {

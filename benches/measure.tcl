@@ -1,5 +1,12 @@
 namespace eval measure {}
 
+proc measure::slurp {path} {
+    set handle [open $path]
+    set text [read $handle]
+    close $handle
+    return $text
+}
+
 proc measure::number {value} {
     expr {[string is double -strict $value] && ![regexp -nocase {nan|inf} $value]}
 }

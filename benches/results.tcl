@@ -1,17 +1,12 @@
 # prints the results table of the README from a sign-off run's values.csv
 set corners {tt slow_cold slow_hot fast_cold}
 
-proc slurp {path} {
-    set handle [open $path]
-    set text [read $handle]
-    close $handle
-    return $text
-}
+source [file join [file dirname [info script]] measure.tcl]
 
 # limits and units of every row, from the configuration and the locked file it includes
 set limits [dict create]
 foreach file {signoff/moult.limits.toml signoff/moult.toml} {
-    set blocks [split [string map [list {[[spec]]} \x01] [slurp $file]] \x01]
+    set blocks [split [string map [list {[[spec]]} \x01] [measure::slurp $file]] \x01]
     foreach body [lrange $blocks 1 end] {
         regexp {^[^\[]*} $body body
         regexp {name = "([^"]+)"} $body -> name
@@ -31,7 +26,7 @@ foreach file {signoff/moult.limits.toml signoff/moult.toml} {
 
 set values [dict create]
 set order {}
-foreach line [lrange [split [string trim [slurp [lindex $argv 0]]] \n] 1 end] {
+foreach line [lrange [split [string trim [measure::slurp [lindex $argv 0]]] \n] 1 end] {
     lassign [split $line ,] row where value
     if {$value eq ""} {
         continue

@@ -1,17 +1,10 @@
 source [file join [file dirname [info script]] measure.tcl]
 
-proc slurp {path} {
-    set handle [open $path]
-    set text [read $handle]
-    close $handle
-    return $text
-}
-
 set root [pwd]
-set dut [slurp [file join $root benches dut.spice]]
-set netlist [slurp $env(SIGNOFF_NETLIST)]
+set dut [measure::slurp [file join $root benches dut.spice]]
+set netlist [measure::slurp $env(SIGNOFF_NETLIST)]
 foreach level {core moult} {
-    append netlist \n [slurp [file join $root spice $level.spice]]
+    append netlist \n [measure::slurp [file join $root spice $level.spice]]
 }
 set pairs [measure::npn_pairs $netlist xdut moult [measure::instance_nodes $dut xdut]]
 

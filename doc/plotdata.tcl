@@ -8,9 +8,7 @@ file mkdir $out
 foreach corner {tt slow_cold slow_hot fast_cold} {
     set text ""
     foreach name {run.log post.log} {
-        set handle [open [file join $run law $corner $name]]
-        append text [read $handle] \n
-        close $handle
+        append text [measure::slurp [file join $run law $corner $name]] \n
     }
     set found [measure::figures $text {pin_dbm vout_v error_db}]
     set handle [open [file join $out law_$corner.dat] w]
