@@ -1,9 +1,6 @@
 * moult core: termination, input coupling, five limiters, six rectifiers
 
-.subckt core RFIN SUMIN SPARE
-+ L1D3 L1D2 L1D1 L1D0 L2D3 L2D2 L2D1 L2D0 L3D3 L3D2 L3D1 L3D0
-+ L4D3 L4D2 L4D1 L4D0 L5D3 L5D2 L5D1 L5D0
-+ VB VF NB NC SB SC VDD VSS
+.subckt core RFIN SUMIN SPARE T1 T2 T3 T4 T5 VB VF NB NC SB SC VDD VSS
 
 xterm RFIN VSS term
 
@@ -15,24 +12,19 @@ xc0n r0n VSS cap_cmim w=12u l=12u m=1
 xrec0 r0p r0n SUMIN SPARE SB SC VDD VSS rectifier
 
 * limiter 1 takes the pad single-ended, its other input is ac ground
-xlim1 RFIN VSS o1p o1n t1 VB NB NC VDD VSS limiter
-xdac1 t1 L1D3 L1D2 L1D1 L1D0 NB NC VDD VSS tail_dac
+xlim1 RFIN VSS o1p o1n T1 VB NB NC VDD VSS limiter
 xrec1 o1p o1n SUMIN SPARE SB SC VDD VSS rectifier
 
-xlim2 o1p o1n o2p o2n t2 VB NB NC VDD VSS limiter
-xdac2 t2 L2D3 L2D2 L2D1 L2D0 NB NC VDD VSS tail_dac
+xlim2 o1p o1n o2p o2n T2 VB NB NC VDD VSS limiter
 xrec2 o2p o2n SUMIN SPARE SB SC VDD VSS rectifier
 
-xlim3 o2p o2n o3p o3n t3 VB NB NC VDD VSS limiter
-xdac3 t3 L3D3 L3D2 L3D1 L3D0 NB NC VDD VSS tail_dac
+xlim3 o2p o2n o3p o3n T3 VB NB NC VDD VSS limiter
 xrec3 o3p o3n SUMIN SPARE SB SC VDD VSS rectifier
 
-xlim4 o3p o3n o4p o4n t4 VB NB NC VDD VSS limiter
-xdac4 t4 L4D3 L4D2 L4D1 L4D0 NB NC VDD VSS tail_dac
+xlim4 o3p o3n o4p o4n T4 VB NB NC VDD VSS limiter
 xrec4 o4p o4n SUMIN SPARE SB SC VDD VSS rectifier
 
-xlim5 o4p o4n o5p o5n t5 VB NB NC VDD VSS limiter
-xdac5 t5 L5D3 L5D2 L5D1 L5D0 NB NC VDD VSS tail_dac
+xlim5 o4p o4n o5p o5n T5 VB NB NC VDD VSS limiter
 xrec5 o5p o5n SUMIN SPARE SB SC VDD VSS rectifier
 
 * wire loads, about 0.2 fF/um of metal 2 over the tile pitch

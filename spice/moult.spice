@@ -6,11 +6,14 @@
 + LIM5_CODE3 LIM5_CODE2 LIM5_CODE1 LIM5_CODE0
 + SLOPE_CODE4 SLOPE_CODE3 SLOPE_CODE2 SLOPE_CODE1 SLOPE_CODE0 VDD VSS
 
-xcore RFIN sumin spare
-+ LIM1_CODE3 LIM1_CODE2 LIM1_CODE1 LIM1_CODE0 LIM2_CODE3 LIM2_CODE2 LIM2_CODE1 LIM2_CODE0
-+ LIM3_CODE3 LIM3_CODE2 LIM3_CODE1 LIM3_CODE0 LIM4_CODE3 LIM4_CODE2 LIM4_CODE1 LIM4_CODE0
-+ LIM5_CODE3 LIM5_CODE2 LIM5_CODE1 LIM5_CODE0
-+ vb vf nb nc sb sc VDD VSS core
+xcore RFIN sumin spare t1 t2 t3 t4 t5 vb vf nb nc sb sc VDD VSS core
+
+* stage tails
+xdac1 t1 LIM1_CODE3 LIM1_CODE2 LIM1_CODE1 LIM1_CODE0 nb nc VDD VSS tail_dac
+xdac2 t2 LIM2_CODE3 LIM2_CODE2 LIM2_CODE1 LIM2_CODE0 nb nc VDD VSS tail_dac
+xdac3 t3 LIM3_CODE3 LIM3_CODE2 LIM3_CODE1 LIM3_CODE0 nb nc VDD VSS tail_dac
+xdac4 t4 LIM4_CODE3 LIM4_CODE2 LIM4_CODE1 LIM4_CODE0 nb nc VDD VSS tail_dac
+xdac5 t5 LIM5_CODE3 LIM5_CODE2 LIM5_CODE1 LIM5_CODE0 nb nc VDD VSS tail_dac
 
 * bias
 xptat nb nc vb vf sum VDD VSS ptat

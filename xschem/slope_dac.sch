@@ -4,456 +4,447 @@ K {}
 V {}
 S {}
 E {}
-C {ipin.sym} -400 -200 0 0 {name=p1 lab=ZB}
-C {ipin.sym} -400 -170 0 0 {name=p2 lab=ZC}
-C {ipin.sym} -400 -140 0 0 {name=p3 lab=D4}
-C {ipin.sym} -400 -110 0 0 {name=p4 lab=D3}
-C {ipin.sym} -400 -80 0 0 {name=p5 lab=D2}
-C {ipin.sym} -400 -50 0 0 {name=p6 lab=D1}
-C {ipin.sym} -400 -20 0 0 {name=p7 lab=D0}
-C {opin.sym} -400 10 0 0 {name=p8 lab=SB}
-C {opin.sym} -400 40 0 0 {name=p9 lab=SC}
-C {iopin.sym} -400 70 0 0 {name=p10 lab=VDD}
-C {iopin.sym} -400 100 0 0 {name=p11 lab=VSS}
-C {sg13g2_pr/sg13_hv_pmos.sym} 40 0 0 0 {name=I0P l=0.4u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-N 60 30 80 30 {lab=d0n}
-C {lab_pin.sym} 80 30 2 0 {name=lI0P_19 lab=d0n}
-N 20 0 0 0 {lab=D0}
-C {lab_pin.sym} 0 0 0 0 {name=lI0P_21 lab=D0}
-N 60 -30 80 -30 {lab=VDD}
-C {lab_pin.sym} 80 -30 2 0 {name=lI0P_23 lab=VDD}
-N 60 0 80 0 {lab=VDD}
-C {lab_pin.sym} 80 0 2 0 {name=lI0P_25 lab=VDD}
-T {code buffer} 110 -45 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 560 0 0 0 {name=I0N l=0.45u w=0.5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-N 580 -30 600 -30 {lab=d0n}
-C {lab_pin.sym} 600 -30 2 0 {name=lI0N_29 lab=d0n}
-N 540 0 520 0 {lab=D0}
-C {lab_pin.sym} 520 0 0 0 {name=lI0N_31 lab=D0}
-N 580 30 600 30 {lab=VSS}
-C {lab_pin.sym} 600 30 2 0 {name=lI0N_33 lab=VSS}
-N 580 0 600 0 {lab=VSS}
-C {lab_pin.sym} 600 0 2 0 {name=lI0N_35 lab=VSS}
-T {code buffer} 630 -45 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 1080 0 0 0 {name=B0P l=0.4u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-N 1100 30 1120 30 {lab=b0}
-C {lab_pin.sym} 1120 30 2 0 {name=lB0P_39 lab=b0}
-N 1060 0 1040 0 {lab=d0n}
-C {lab_pin.sym} 1040 0 0 0 {name=lB0P_41 lab=d0n}
-N 1100 -30 1120 -30 {lab=VDD}
-C {lab_pin.sym} 1120 -30 2 0 {name=lB0P_43 lab=VDD}
-N 1100 0 1120 0 {lab=VDD}
-C {lab_pin.sym} 1120 0 2 0 {name=lB0P_45 lab=VDD}
-T {code buffer} 1150 -45 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 40 200 0 0 {name=B0N l=0.45u w=0.5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-N 60 170 80 170 {lab=b0}
-C {lab_pin.sym} 80 170 2 0 {name=lB0N_49 lab=b0}
-N 20 200 0 200 {lab=d0n}
-C {lab_pin.sym} 0 200 0 0 {name=lB0N_51 lab=d0n}
-N 60 230 80 230 {lab=VSS}
-C {lab_pin.sym} 80 230 2 0 {name=lB0N_53 lab=VSS}
-N 60 200 80 200 {lab=VSS}
-C {lab_pin.sym} 80 200 2 0 {name=lB0N_55 lab=VSS}
-T {code buffer} 110 155 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 560 200 0 0 {name=I1P l=0.4u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-N 580 230 600 230 {lab=d1n}
-C {lab_pin.sym} 600 230 2 0 {name=lI1P_59 lab=d1n}
-N 540 200 520 200 {lab=D1}
-C {lab_pin.sym} 520 200 0 0 {name=lI1P_61 lab=D1}
-N 580 170 600 170 {lab=VDD}
-C {lab_pin.sym} 600 170 2 0 {name=lI1P_63 lab=VDD}
-N 580 200 600 200 {lab=VDD}
-C {lab_pin.sym} 600 200 2 0 {name=lI1P_65 lab=VDD}
-T {code buffer} 630 155 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1080 200 0 0 {name=I1N l=0.45u w=0.5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-N 1100 170 1120 170 {lab=d1n}
-C {lab_pin.sym} 1120 170 2 0 {name=lI1N_69 lab=d1n}
-N 1060 200 1040 200 {lab=D1}
-C {lab_pin.sym} 1040 200 0 0 {name=lI1N_71 lab=D1}
-N 1100 230 1120 230 {lab=VSS}
-C {lab_pin.sym} 1120 230 2 0 {name=lI1N_73 lab=VSS}
-N 1100 200 1120 200 {lab=VSS}
-C {lab_pin.sym} 1120 200 2 0 {name=lI1N_75 lab=VSS}
-T {code buffer} 1150 155 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 40 400 0 0 {name=B1P l=0.4u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-N 60 430 80 430 {lab=b1}
-C {lab_pin.sym} 80 430 2 0 {name=lB1P_79 lab=b1}
-N 20 400 0 400 {lab=d1n}
-C {lab_pin.sym} 0 400 0 0 {name=lB1P_81 lab=d1n}
-N 60 370 80 370 {lab=VDD}
-C {lab_pin.sym} 80 370 2 0 {name=lB1P_83 lab=VDD}
-N 60 400 80 400 {lab=VDD}
-C {lab_pin.sym} 80 400 2 0 {name=lB1P_85 lab=VDD}
-T {code buffer} 110 355 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 560 400 0 0 {name=B1N l=0.45u w=0.5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-N 580 370 600 370 {lab=b1}
-C {lab_pin.sym} 600 370 2 0 {name=lB1N_89 lab=b1}
-N 540 400 520 400 {lab=d1n}
-C {lab_pin.sym} 520 400 0 0 {name=lB1N_91 lab=d1n}
-N 580 430 600 430 {lab=VSS}
-C {lab_pin.sym} 600 430 2 0 {name=lB1N_93 lab=VSS}
-N 580 400 600 400 {lab=VSS}
-C {lab_pin.sym} 600 400 2 0 {name=lB1N_95 lab=VSS}
-T {code buffer} 630 355 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 1080 400 0 0 {name=I2P l=0.4u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-N 1100 430 1120 430 {lab=d2n}
-C {lab_pin.sym} 1120 430 2 0 {name=lI2P_99 lab=d2n}
-N 1060 400 1040 400 {lab=D2}
-C {lab_pin.sym} 1040 400 0 0 {name=lI2P_101 lab=D2}
-N 1100 370 1120 370 {lab=VDD}
-C {lab_pin.sym} 1120 370 2 0 {name=lI2P_103 lab=VDD}
-N 1100 400 1120 400 {lab=VDD}
-C {lab_pin.sym} 1120 400 2 0 {name=lI2P_105 lab=VDD}
-T {code buffer} 1150 355 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 40 600 0 0 {name=I2N l=0.45u w=0.5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-N 60 570 80 570 {lab=d2n}
-C {lab_pin.sym} 80 570 2 0 {name=lI2N_109 lab=d2n}
-N 20 600 0 600 {lab=D2}
-C {lab_pin.sym} 0 600 0 0 {name=lI2N_111 lab=D2}
-N 60 630 80 630 {lab=VSS}
-C {lab_pin.sym} 80 630 2 0 {name=lI2N_113 lab=VSS}
-N 60 600 80 600 {lab=VSS}
-C {lab_pin.sym} 80 600 2 0 {name=lI2N_115 lab=VSS}
-T {code buffer} 110 555 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 560 600 0 0 {name=B2P l=0.4u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-N 580 630 600 630 {lab=b2}
-C {lab_pin.sym} 600 630 2 0 {name=lB2P_119 lab=b2}
-N 540 600 520 600 {lab=d2n}
-C {lab_pin.sym} 520 600 0 0 {name=lB2P_121 lab=d2n}
-N 580 570 600 570 {lab=VDD}
-C {lab_pin.sym} 600 570 2 0 {name=lB2P_123 lab=VDD}
-N 580 600 600 600 {lab=VDD}
-C {lab_pin.sym} 600 600 2 0 {name=lB2P_125 lab=VDD}
-T {code buffer} 630 555 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1080 600 0 0 {name=B2N l=0.45u w=0.5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-N 1100 570 1120 570 {lab=b2}
-C {lab_pin.sym} 1120 570 2 0 {name=lB2N_129 lab=b2}
-N 1060 600 1040 600 {lab=d2n}
-C {lab_pin.sym} 1040 600 0 0 {name=lB2N_131 lab=d2n}
-N 1100 630 1120 630 {lab=VSS}
-C {lab_pin.sym} 1120 630 2 0 {name=lB2N_133 lab=VSS}
-N 1100 600 1120 600 {lab=VSS}
-C {lab_pin.sym} 1120 600 2 0 {name=lB2N_135 lab=VSS}
-T {code buffer} 1150 555 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 40 800 0 0 {name=I3P l=0.4u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-N 60 830 80 830 {lab=d3n}
-C {lab_pin.sym} 80 830 2 0 {name=lI3P_139 lab=d3n}
-N 20 800 0 800 {lab=D3}
-C {lab_pin.sym} 0 800 0 0 {name=lI3P_141 lab=D3}
-N 60 770 80 770 {lab=VDD}
-C {lab_pin.sym} 80 770 2 0 {name=lI3P_143 lab=VDD}
-N 60 800 80 800 {lab=VDD}
-C {lab_pin.sym} 80 800 2 0 {name=lI3P_145 lab=VDD}
-T {code buffer} 110 755 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 560 800 0 0 {name=I3N l=0.45u w=0.5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-N 580 770 600 770 {lab=d3n}
-C {lab_pin.sym} 600 770 2 0 {name=lI3N_149 lab=d3n}
-N 540 800 520 800 {lab=D3}
-C {lab_pin.sym} 520 800 0 0 {name=lI3N_151 lab=D3}
-N 580 830 600 830 {lab=VSS}
-C {lab_pin.sym} 600 830 2 0 {name=lI3N_153 lab=VSS}
-N 580 800 600 800 {lab=VSS}
-C {lab_pin.sym} 600 800 2 0 {name=lI3N_155 lab=VSS}
-T {code buffer} 630 755 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 1080 800 0 0 {name=B3P l=0.4u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-N 1100 830 1120 830 {lab=b3}
-C {lab_pin.sym} 1120 830 2 0 {name=lB3P_159 lab=b3}
-N 1060 800 1040 800 {lab=d3n}
-C {lab_pin.sym} 1040 800 0 0 {name=lB3P_161 lab=d3n}
-N 1100 770 1120 770 {lab=VDD}
-C {lab_pin.sym} 1120 770 2 0 {name=lB3P_163 lab=VDD}
-N 1100 800 1120 800 {lab=VDD}
-C {lab_pin.sym} 1120 800 2 0 {name=lB3P_165 lab=VDD}
-T {code buffer} 1150 755 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 40 1000 0 0 {name=B3N l=0.45u w=0.5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-N 60 970 80 970 {lab=b3}
-C {lab_pin.sym} 80 970 2 0 {name=lB3N_169 lab=b3}
-N 20 1000 0 1000 {lab=d3n}
-C {lab_pin.sym} 0 1000 0 0 {name=lB3N_171 lab=d3n}
-N 60 1030 80 1030 {lab=VSS}
-C {lab_pin.sym} 80 1030 2 0 {name=lB3N_173 lab=VSS}
-N 60 1000 80 1000 {lab=VSS}
-C {lab_pin.sym} 80 1000 2 0 {name=lB3N_175 lab=VSS}
-T {code buffer} 110 955 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 560 1000 0 0 {name=I4P l=0.4u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-N 580 1030 600 1030 {lab=d4n}
-C {lab_pin.sym} 600 1030 2 0 {name=lI4P_179 lab=d4n}
-N 540 1000 520 1000 {lab=D4}
-C {lab_pin.sym} 520 1000 0 0 {name=lI4P_181 lab=D4}
-N 580 970 600 970 {lab=VDD}
-C {lab_pin.sym} 600 970 2 0 {name=lI4P_183 lab=VDD}
-N 580 1000 600 1000 {lab=VDD}
-C {lab_pin.sym} 600 1000 2 0 {name=lI4P_185 lab=VDD}
-T {code buffer} 630 955 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1080 1000 0 0 {name=I4N l=0.45u w=0.5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-N 1100 970 1120 970 {lab=d4n}
-C {lab_pin.sym} 1120 970 2 0 {name=lI4N_189 lab=d4n}
-N 1060 1000 1040 1000 {lab=D4}
-C {lab_pin.sym} 1040 1000 0 0 {name=lI4N_191 lab=D4}
-N 1100 1030 1120 1030 {lab=VSS}
-C {lab_pin.sym} 1120 1030 2 0 {name=lI4N_193 lab=VSS}
-N 1100 1000 1120 1000 {lab=VSS}
-C {lab_pin.sym} 1120 1000 2 0 {name=lI4N_195 lab=VSS}
-T {code buffer} 1150 955 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 40 1200 0 0 {name=B4P l=0.4u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-N 60 1230 80 1230 {lab=b4}
-C {lab_pin.sym} 80 1230 2 0 {name=lB4P_199 lab=b4}
-N 20 1200 0 1200 {lab=d4n}
-C {lab_pin.sym} 0 1200 0 0 {name=lB4P_201 lab=d4n}
-N 60 1170 80 1170 {lab=VDD}
-C {lab_pin.sym} 80 1170 2 0 {name=lB4P_203 lab=VDD}
-N 60 1200 80 1200 {lab=VDD}
-C {lab_pin.sym} 80 1200 2 0 {name=lB4P_205 lab=VDD}
-T {code buffer} 110 1155 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 560 1200 0 0 {name=B4N l=0.45u w=0.5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-N 580 1170 600 1170 {lab=b4}
-C {lab_pin.sym} 600 1170 2 0 {name=lB4N_209 lab=b4}
-N 540 1200 520 1200 {lab=d4n}
-C {lab_pin.sym} 520 1200 0 0 {name=lB4N_211 lab=d4n}
-N 580 1230 600 1230 {lab=VSS}
-C {lab_pin.sym} 600 1230 2 0 {name=lB4N_213 lab=VSS}
-N 580 1200 600 1200 {lab=VSS}
-C {lab_pin.sym} 600 1200 2 0 {name=lB4N_215 lab=VSS}
-T {code buffer} 630 1155 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1080 1200 0 0 {name=FB l=8u w=168u ng=84 m=1 model=sg13_hv_nmos spiceprefix=X}
-N 1100 1170 1120 1170 {lab=fixs}
-C {lab_pin.sym} 1120 1170 2 0 {name=lFB_219 lab=fixs}
-N 1060 1200 1040 1200 {lab=ZB}
-C {lab_pin.sym} 1040 1200 0 0 {name=lFB_221 lab=ZB}
-N 1100 1230 1120 1230 {lab=VSS}
-C {lab_pin.sym} 1120 1230 2 0 {name=lFB_223 lab=VSS}
-N 1100 1200 1120 1200 {lab=VSS}
-C {lab_pin.sym} 1120 1200 2 0 {name=lFB_225 lab=VSS}
-T {84 lsb always on, the 0.84 floor, l of 8 um for matching} 1150 1155 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 40 1400 0 0 {name=FC l=0.45u w=42u ng=84 m=1 model=sg13_hv_nmos spiceprefix=X}
-N 60 1370 80 1370 {lab=sum}
-C {lab_pin.sym} 80 1370 2 0 {name=lFC_229 lab=sum}
-N 20 1400 0 1400 {lab=ZC}
-C {lab_pin.sym} 0 1400 0 0 {name=lFC_231 lab=ZC}
-N 60 1430 80 1430 {lab=fixs}
-C {lab_pin.sym} 80 1430 2 0 {name=lFC_233 lab=fixs}
-N 60 1400 80 1400 {lab=VSS}
-C {lab_pin.sym} 80 1400 2 0 {name=lFC_235 lab=VSS}
-T {cascode of the fixed part} 110 1355 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 560 1400 0 0 {name=S0B l=8u w=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-N 580 1370 600 1370 {lab=s0b}
-C {lab_pin.sym} 600 1370 2 0 {name=lS0B_239 lab=s0b}
-N 540 1400 520 1400 {lab=ZB}
-C {lab_pin.sym} 520 1400 0 0 {name=lS0B_241 lab=ZB}
-N 580 1430 600 1430 {lab=VSS}
-C {lab_pin.sym} 600 1430 2 0 {name=lS0B_243 lab=VSS}
-N 580 1400 600 1400 {lab=VSS}
-C {lab_pin.sym} 600 1400 2 0 {name=lS0B_245 lab=VSS}
-T {1 lsb at 1 uA each, l of 8 um for matching} 630 1355 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1080 1400 0 0 {name=S0C l=0.45u w=0.5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-N 1100 1370 1120 1370 {lab=s0c}
-C {lab_pin.sym} 1120 1370 2 0 {name=lS0C_249 lab=s0c}
-N 1060 1400 1040 1400 {lab=ZC}
-C {lab_pin.sym} 1040 1400 0 0 {name=lS0C_251 lab=ZC}
-N 1100 1430 1120 1430 {lab=s0b}
-C {lab_pin.sym} 1120 1430 2 0 {name=lS0C_253 lab=s0b}
-N 1100 1400 1120 1400 {lab=VSS}
-C {lab_pin.sym} 1120 1400 2 0 {name=lS0C_255 lab=VSS}
-T {cascode keeps the sink ratio} 1150 1355 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 40 1600 0 0 {name=S0S l=0.45u w=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-N 60 1570 80 1570 {lab=sum}
-C {lab_pin.sym} 80 1570 2 0 {name=lS0S_259 lab=sum}
-N 20 1600 0 1600 {lab=b0}
-C {lab_pin.sym} 0 1600 0 0 {name=lS0S_261 lab=b0}
-N 60 1630 80 1630 {lab=s0c}
-C {lab_pin.sym} 80 1630 2 0 {name=lS0S_263 lab=s0c}
-N 60 1600 80 1600 {lab=VSS}
-C {lab_pin.sym} 80 1600 2 0 {name=lS0S_265 lab=VSS}
-T {bit switch above the cascode} 110 1555 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 560 1600 0 0 {name=S1B l=8u w=4u ng=2 m=1 model=sg13_hv_nmos spiceprefix=X}
-N 580 1570 600 1570 {lab=s1b}
-C {lab_pin.sym} 600 1570 2 0 {name=lS1B_269 lab=s1b}
-N 540 1600 520 1600 {lab=ZB}
-C {lab_pin.sym} 520 1600 0 0 {name=lS1B_271 lab=ZB}
-N 580 1630 600 1630 {lab=VSS}
-C {lab_pin.sym} 600 1630 2 0 {name=lS1B_273 lab=VSS}
-N 580 1600 600 1600 {lab=VSS}
-C {lab_pin.sym} 600 1600 2 0 {name=lS1B_275 lab=VSS}
-T {2 lsb at 1 uA each, l of 8 um for matching} 630 1555 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1080 1600 0 0 {name=S1C l=0.45u w=1u ng=2 m=1 model=sg13_hv_nmos spiceprefix=X}
-N 1100 1570 1120 1570 {lab=s1c}
-C {lab_pin.sym} 1120 1570 2 0 {name=lS1C_279 lab=s1c}
-N 1060 1600 1040 1600 {lab=ZC}
-C {lab_pin.sym} 1040 1600 0 0 {name=lS1C_281 lab=ZC}
-N 1100 1630 1120 1630 {lab=s1b}
-C {lab_pin.sym} 1120 1630 2 0 {name=lS1C_283 lab=s1b}
-N 1100 1600 1120 1600 {lab=VSS}
-C {lab_pin.sym} 1120 1600 2 0 {name=lS1C_285 lab=VSS}
-T {cascode keeps the sink ratio} 1150 1555 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 40 1800 0 0 {name=S1S l=0.45u w=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-N 60 1770 80 1770 {lab=sum}
-C {lab_pin.sym} 80 1770 2 0 {name=lS1S_289 lab=sum}
-N 20 1800 0 1800 {lab=b1}
-C {lab_pin.sym} 0 1800 0 0 {name=lS1S_291 lab=b1}
-N 60 1830 80 1830 {lab=s1c}
-C {lab_pin.sym} 80 1830 2 0 {name=lS1S_293 lab=s1c}
-N 60 1800 80 1800 {lab=VSS}
-C {lab_pin.sym} 80 1800 2 0 {name=lS1S_295 lab=VSS}
-T {bit switch above the cascode} 110 1755 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 560 1800 0 0 {name=S2B l=8u w=8u ng=4 m=1 model=sg13_hv_nmos spiceprefix=X}
-N 580 1770 600 1770 {lab=s2b}
-C {lab_pin.sym} 600 1770 2 0 {name=lS2B_299 lab=s2b}
-N 540 1800 520 1800 {lab=ZB}
-C {lab_pin.sym} 520 1800 0 0 {name=lS2B_301 lab=ZB}
-N 580 1830 600 1830 {lab=VSS}
-C {lab_pin.sym} 600 1830 2 0 {name=lS2B_303 lab=VSS}
-N 580 1800 600 1800 {lab=VSS}
-C {lab_pin.sym} 600 1800 2 0 {name=lS2B_305 lab=VSS}
-T {4 lsb at 1 uA each, l of 8 um for matching} 630 1755 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1080 1800 0 0 {name=S2C l=0.45u w=2u ng=4 m=1 model=sg13_hv_nmos spiceprefix=X}
-N 1100 1770 1120 1770 {lab=s2c}
-C {lab_pin.sym} 1120 1770 2 0 {name=lS2C_309 lab=s2c}
-N 1060 1800 1040 1800 {lab=ZC}
-C {lab_pin.sym} 1040 1800 0 0 {name=lS2C_311 lab=ZC}
-N 1100 1830 1120 1830 {lab=s2b}
-C {lab_pin.sym} 1120 1830 2 0 {name=lS2C_313 lab=s2b}
-N 1100 1800 1120 1800 {lab=VSS}
-C {lab_pin.sym} 1120 1800 2 0 {name=lS2C_315 lab=VSS}
-T {cascode keeps the sink ratio} 1150 1755 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 40 2000 0 0 {name=S2S l=0.45u w=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-N 60 1970 80 1970 {lab=sum}
-C {lab_pin.sym} 80 1970 2 0 {name=lS2S_319 lab=sum}
-N 20 2000 0 2000 {lab=b2}
-C {lab_pin.sym} 0 2000 0 0 {name=lS2S_321 lab=b2}
-N 60 2030 80 2030 {lab=s2c}
-C {lab_pin.sym} 80 2030 2 0 {name=lS2S_323 lab=s2c}
-N 60 2000 80 2000 {lab=VSS}
-C {lab_pin.sym} 80 2000 2 0 {name=lS2S_325 lab=VSS}
-T {bit switch above the cascode} 110 1955 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 560 2000 0 0 {name=S3B l=8u w=16u ng=8 m=1 model=sg13_hv_nmos spiceprefix=X}
-N 580 1970 600 1970 {lab=s3b}
-C {lab_pin.sym} 600 1970 2 0 {name=lS3B_329 lab=s3b}
-N 540 2000 520 2000 {lab=ZB}
-C {lab_pin.sym} 520 2000 0 0 {name=lS3B_331 lab=ZB}
-N 580 2030 600 2030 {lab=VSS}
-C {lab_pin.sym} 600 2030 2 0 {name=lS3B_333 lab=VSS}
-N 580 2000 600 2000 {lab=VSS}
-C {lab_pin.sym} 600 2000 2 0 {name=lS3B_335 lab=VSS}
-T {8 lsb at 1 uA each, l of 8 um for matching} 630 1955 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1080 2000 0 0 {name=S3C l=0.45u w=4u ng=8 m=1 model=sg13_hv_nmos spiceprefix=X}
-N 1100 1970 1120 1970 {lab=s3c}
-C {lab_pin.sym} 1120 1970 2 0 {name=lS3C_339 lab=s3c}
-N 1060 2000 1040 2000 {lab=ZC}
-C {lab_pin.sym} 1040 2000 0 0 {name=lS3C_341 lab=ZC}
-N 1100 2030 1120 2030 {lab=s3b}
-C {lab_pin.sym} 1120 2030 2 0 {name=lS3C_343 lab=s3b}
-N 1100 2000 1120 2000 {lab=VSS}
-C {lab_pin.sym} 1120 2000 2 0 {name=lS3C_345 lab=VSS}
-T {cascode keeps the sink ratio} 1150 1955 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 40 2200 0 0 {name=S3S l=0.45u w=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-N 60 2170 80 2170 {lab=sum}
-C {lab_pin.sym} 80 2170 2 0 {name=lS3S_349 lab=sum}
-N 20 2200 0 2200 {lab=b3}
-C {lab_pin.sym} 0 2200 0 0 {name=lS3S_351 lab=b3}
-N 60 2230 80 2230 {lab=s3c}
-C {lab_pin.sym} 80 2230 2 0 {name=lS3S_353 lab=s3c}
-N 60 2200 80 2200 {lab=VSS}
-C {lab_pin.sym} 80 2200 2 0 {name=lS3S_355 lab=VSS}
-T {bit switch above the cascode} 110 2155 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 560 2200 0 0 {name=S4B l=8u w=32u ng=16 m=1 model=sg13_hv_nmos spiceprefix=X}
-N 580 2170 600 2170 {lab=s4b}
-C {lab_pin.sym} 600 2170 2 0 {name=lS4B_359 lab=s4b}
-N 540 2200 520 2200 {lab=ZB}
-C {lab_pin.sym} 520 2200 0 0 {name=lS4B_361 lab=ZB}
-N 580 2230 600 2230 {lab=VSS}
-C {lab_pin.sym} 600 2230 2 0 {name=lS4B_363 lab=VSS}
-N 580 2200 600 2200 {lab=VSS}
-C {lab_pin.sym} 600 2200 2 0 {name=lS4B_365 lab=VSS}
-T {16 lsb at 1 uA each, l of 8 um for matching} 630 2155 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1080 2200 0 0 {name=S4C l=0.45u w=8u ng=16 m=1 model=sg13_hv_nmos spiceprefix=X}
-N 1100 2170 1120 2170 {lab=s4c}
-C {lab_pin.sym} 1120 2170 2 0 {name=lS4C_369 lab=s4c}
-N 1060 2200 1040 2200 {lab=ZC}
-C {lab_pin.sym} 1040 2200 0 0 {name=lS4C_371 lab=ZC}
-N 1100 2230 1120 2230 {lab=s4b}
-C {lab_pin.sym} 1120 2230 2 0 {name=lS4C_373 lab=s4b}
-N 1100 2200 1120 2200 {lab=VSS}
-C {lab_pin.sym} 1120 2200 2 0 {name=lS4C_375 lab=VSS}
-T {cascode keeps the sink ratio} 1150 2155 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 40 2400 0 0 {name=S4S l=0.45u w=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-N 60 2370 80 2370 {lab=sum}
-C {lab_pin.sym} 80 2370 2 0 {name=lS4S_379 lab=sum}
-N 20 2400 0 2400 {lab=b4}
-C {lab_pin.sym} 0 2400 0 0 {name=lS4S_381 lab=b4}
-N 60 2430 80 2430 {lab=s4c}
-C {lab_pin.sym} 80 2430 2 0 {name=lS4S_383 lab=s4c}
-N 60 2400 80 2400 {lab=VSS}
-C {lab_pin.sym} 80 2400 2 0 {name=lS4S_385 lab=VSS}
-T {bit switch above the cascode} 110 2355 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 560 2400 0 0 {name=PS l=2u w=64u ng=8 m=1 model=sg13_hv_pmos spiceprefix=X}
-N 580 2430 600 2430 {lab=sum}
-C {lab_pin.sym} 600 2430 2 0 {name=lPS_389 lab=sum}
-N 540 2400 520 2400 {lab=sum}
-C {lab_pin.sym} 520 2400 0 0 {name=lPS_391 lab=sum}
-N 580 2370 600 2370 {lab=VDD}
-C {lab_pin.sym} 600 2370 2 0 {name=lPS_393 lab=VDD}
-N 580 2400 600 2400 {lab=VDD}
-C {lab_pin.sym} 600 2400 2 0 {name=lPS_395 lab=VDD}
-T {sum diode, 100 uA at code 16} 630 2355 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 1080 2400 0 0 {name=PO l=2u w=124.8u ng=16 m=1 model=sg13_hv_pmos spiceprefix=X}
-N 1100 2430 1120 2430 {lab=SB}
-C {lab_pin.sym} 1120 2430 2 0 {name=lPO_399 lab=SB}
-N 1060 2400 1040 2400 {lab=sum}
-C {lab_pin.sym} 1040 2400 0 0 {name=lPO_401 lab=sum}
-N 1100 2370 1120 2370 {lab=VDD}
-C {lab_pin.sym} 1120 2370 2 0 {name=lPO_403 lab=VDD}
-N 1100 2400 1120 2400 {lab=VDD}
-C {lab_pin.sym} 1120 2400 2 0 {name=lPO_405 lab=VDD}
-T {1.95 of the sum into the sb reference, which puts the tt slope at 20 mV/dB} 1150 2355 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 40 2600 0 0 {name=SBC l=0.45u w=16u ng=8 m=1 model=sg13_hv_nmos spiceprefix=X}
-N 60 2570 80 2570 {lab=SB}
-C {lab_pin.sym} 80 2570 2 0 {name=lSBC_409 lab=SB}
-N 20 2600 0 2600 {lab=SC}
-C {lab_pin.sym} 0 2600 0 0 {name=lSBC_411 lab=SC}
-N 60 2630 80 2630 {lab=sbs}
-C {lab_pin.sym} 80 2630 2 0 {name=lSBC_413 lab=sbs}
-N 60 2600 80 2600 {lab=VSS}
-C {lab_pin.sym} 80 2600 2 0 {name=lSBC_415 lab=VSS}
-T {cascode of the eight units} 110 2555 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 560 2600 0 0 {name=SBB l=1u w=16u ng=8 m=1 model=sg13_hv_nmos spiceprefix=X}
-N 580 2570 600 2570 {lab=sbs}
-C {lab_pin.sym} 600 2570 2 0 {name=lSBB_419 lab=sbs}
-N 540 2600 520 2600 {lab=SB}
-C {lab_pin.sym} 520 2600 0 0 {name=lSBB_421 lab=SB}
-N 580 2630 600 2630 {lab=VSS}
-C {lab_pin.sym} 600 2630 2 0 {name=lSBB_423 lab=VSS}
-N 580 2600 600 2600 {lab=VSS}
-C {lab_pin.sym} 600 2600 2 0 {name=lSBB_425 lab=VSS}
-T {eight units, diode through its cascode, so its mismatch to the rectifier tails stays near 1.5 %} 630 2555 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 1080 2600 0 0 {name=PC l=2u w=16u ng=2 m=1 model=sg13_hv_pmos spiceprefix=X}
-N 1100 2630 1120 2630 {lab=SC}
-C {lab_pin.sym} 1120 2630 2 0 {name=lPC_429 lab=SC}
-N 1060 2600 1040 2600 {lab=sum}
-C {lab_pin.sym} 1040 2600 0 0 {name=lPC_431 lab=sum}
-N 1100 2570 1120 2570 {lab=VDD}
-C {lab_pin.sym} 1120 2570 2 0 {name=lPC_433 lab=VDD}
-N 1100 2600 1120 2600 {lab=VDD}
-C {lab_pin.sym} 1120 2600 2 0 {name=lPC_435 lab=VDD}
-T {25 uA into the sc diode} 1150 2555 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 40 2800 0 0 {name=SCD l=1.8u w=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-N 60 2770 80 2770 {lab=SC}
-C {lab_pin.sym} 80 2770 2 0 {name=lSCD_439 lab=SC}
-N 20 2800 0 2800 {lab=SC}
-C {lab_pin.sym} 0 2800 0 0 {name=lSCD_441 lab=SC}
-N 60 2830 80 2830 {lab=VSS}
-C {lab_pin.sym} 80 2830 2 0 {name=lSCD_443 lab=VSS}
-N 60 2800 80 2800 {lab=VSS}
-C {lab_pin.sym} 80 2800 2 0 {name=lSCD_445 lab=VSS}
-T {same diode as the ptat nc leg} 110 2755 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 560 2800 0 0 {name=CSB model=cap_cmim spiceprefix=X w=30u l=30u m=1}
-N 560 2770 560 2750 {lab=SB}
-C {lab_pin.sym} 560 2750 1 0 {name=lCSB_449 lab=SB}
-N 560 2830 560 2850 {lab=VSS}
-C {lab_pin.sym} 560 2850 3 0 {name=lCSB_451 lab=VSS}
-T {quiets the tail gate line} 630 2755 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 1080 2800 0 0 {name=CSC model=cap_cmim spiceprefix=X w=30u l=30u m=1}
-N 1080 2770 1080 2750 {lab=SC}
-C {lab_pin.sym} 1080 2750 1 0 {name=lCSC_455 lab=SC}
-N 1080 2830 1080 2850 {lab=VSS}
-C {lab_pin.sym} 1080 2850 3 0 {name=lCSC_457 lab=VSS}
-T {quiets the cascode gate line} 1150 2755 0 0 0.2 0.2 {}
+C {iopin.sym} 0 -500 2 0 {name=p1 lab=VDD}
+C {iopin.sym} 0 220 2 0 {name=p2 lab=VSS}
+C {ipin.sym} 100 -180 0 0 {name=p3 lab=D4}
+C {sg13g2_pr/sg13_hv_pmos.sym} 200 -240 0 0 {name=I4P l=0.4u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 200 -120 0 0 {name=I4N l=0.45u w=0.5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 350 -240 0 0 {name=B4P l=0.4u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 350 -120 0 0 {name=B4N l=0.45u w=0.5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+N 100 -180 160 -180 {lab=D4}
+N 180 -240 160 -240 {lab=D4}
+N 160 -240 160 -180 {lab=D4}
+N 160 -180 160 -120 {lab=D4}
+N 160 -120 180 -120 {lab=D4}
+N 220 -210 220 -180 {lab=d4n}
+N 220 -180 220 -150 {lab=d4n}
+N 220 -180 280 -180 {lab=d4n}
+C {lab_wire.sym} 280 -180 0 0 {name=l4 lab=d4n}
+N 280 -180 310 -180 {lab=d4n}
+N 330 -240 310 -240 {lab=d4n}
+N 310 -240 310 -180 {lab=d4n}
+N 310 -180 310 -120 {lab=d4n}
+N 310 -120 330 -120 {lab=d4n}
+N 370 -210 370 -180 {lab=b4}
+N 370 -180 370 -150 {lab=b4}
+N 220 -240 220 -270 {lab=VDD}
+N 220 -270 220 -290 {lab=VDD}
+N 220 -290 370 -290 {lab=VDD}
+N 370 -290 370 -270 {lab=VDD}
+N 370 -270 370 -240 {lab=VDD}
+C {lab_pin.sym} 220 -290 0 0 {name=l5 lab=VDD}
+N 220 -120 220 -90 {lab=VSS}
+N 220 -90 220 220 {lab=VSS}
+N 370 -120 370 -90 {lab=VSS}
+N 370 -90 370 220 {lab=VSS}
+T {code buffer} 240 -320 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 500 -180 0 0 {name=S4S l=0.45u w=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 500 -20 0 0 {name=S4C l=0.45u w=8u ng=16 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 500 110 0 0 {name=S4B l=8u w=32u ng=16 m=1 model=sg13_hv_nmos spiceprefix=X}
+N 370 -180 430 -180 {lab=b4}
+C {lab_wire.sym} 430 -180 0 0 {name=l6 lab=b4}
+N 430 -180 480 -180 {lab=b4}
+N 520 -210 520 -330 {lab=sum}
+N 520 -150 520 -100 {lab=s4c}
+C {lab_wire.sym} 520 -100 0 0 {name=l7 lab=s4c}
+N 520 -100 520 -50 {lab=s4c}
+N 520 10 520 60 {lab=s4b}
+C {lab_wire.sym} 520 60 0 0 {name=l8 lab=s4b}
+N 520 60 520 80 {lab=s4b}
+N 520 110 520 140 {lab=VSS}
+N 520 140 520 220 {lab=VSS}
+C {ipin.sym} 460 -20 0 0 {name=p9 lab=ZC}
+C {ipin.sym} 460 110 0 0 {name=p10 lab=ZB}
+N 460 -20 480 -20 {lab=ZC}
+N 460 110 480 110 {lab=ZB}
+N 520 -180 525 -180 {lab=VSS}
+N 525 -180 525 -185 {lab=VSS}
+N 525 -185 610 -185 {lab=VSS}
+C {lab_pin.sym} 610 -185 2 0 {name=l11 lab=VSS}
+N 520 -20 525 -20 {lab=VSS}
+N 525 -20 525 -25 {lab=VSS}
+N 525 -25 610 -25 {lab=VSS}
+C {lab_pin.sym} 610 -25 2 0 {name=l12 lab=VSS}
+T {bit switch} 530 -280 0 0 0.2 0.2 {}
+T {cascode keeps
+the sink ratio} 530 22 0 0 0.2 0.2 {}
+T {16 lsb of 1 uA,
+l of 8 um to match} 530 152 0 0 0.2 0.2 {}
+C {ipin.sym} 700 -180 0 0 {name=p13 lab=D3}
+C {sg13g2_pr/sg13_hv_pmos.sym} 800 -240 0 0 {name=I3P l=0.4u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 800 -120 0 0 {name=I3N l=0.45u w=0.5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 950 -240 0 0 {name=B3P l=0.4u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 950 -120 0 0 {name=B3N l=0.45u w=0.5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+N 700 -180 760 -180 {lab=D3}
+N 780 -240 760 -240 {lab=D3}
+N 760 -240 760 -180 {lab=D3}
+N 760 -180 760 -120 {lab=D3}
+N 760 -120 780 -120 {lab=D3}
+N 820 -210 820 -180 {lab=d3n}
+N 820 -180 820 -150 {lab=d3n}
+N 820 -180 880 -180 {lab=d3n}
+C {lab_wire.sym} 880 -180 0 0 {name=l14 lab=d3n}
+N 880 -180 910 -180 {lab=d3n}
+N 930 -240 910 -240 {lab=d3n}
+N 910 -240 910 -180 {lab=d3n}
+N 910 -180 910 -120 {lab=d3n}
+N 910 -120 930 -120 {lab=d3n}
+N 970 -210 970 -180 {lab=b3}
+N 970 -180 970 -150 {lab=b3}
+N 820 -240 820 -270 {lab=VDD}
+N 820 -270 820 -290 {lab=VDD}
+N 820 -290 970 -290 {lab=VDD}
+N 970 -290 970 -270 {lab=VDD}
+N 970 -270 970 -240 {lab=VDD}
+C {lab_pin.sym} 820 -290 0 0 {name=l15 lab=VDD}
+N 820 -120 820 -90 {lab=VSS}
+N 820 -90 820 220 {lab=VSS}
+N 970 -120 970 -90 {lab=VSS}
+N 970 -90 970 220 {lab=VSS}
+T {code buffer} 840 -320 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1100 -180 0 0 {name=S3S l=0.45u w=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1100 -20 0 0 {name=S3C l=0.45u w=4u ng=8 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1100 110 0 0 {name=S3B l=8u w=16u ng=8 m=1 model=sg13_hv_nmos spiceprefix=X}
+N 970 -180 1030 -180 {lab=b3}
+C {lab_wire.sym} 1030 -180 0 0 {name=l16 lab=b3}
+N 1030 -180 1080 -180 {lab=b3}
+N 1120 -210 1120 -330 {lab=sum}
+N 1120 -150 1120 -100 {lab=s3c}
+C {lab_wire.sym} 1120 -100 0 0 {name=l17 lab=s3c}
+N 1120 -100 1120 -50 {lab=s3c}
+N 1120 10 1120 60 {lab=s3b}
+C {lab_wire.sym} 1120 60 0 0 {name=l18 lab=s3b}
+N 1120 60 1120 80 {lab=s3b}
+N 1120 110 1120 140 {lab=VSS}
+N 1120 140 1120 220 {lab=VSS}
+C {lab_pin.sym} 1060 -20 0 0 {name=l19 lab=ZC}
+C {lab_pin.sym} 1060 110 0 0 {name=l20 lab=ZB}
+N 1060 -20 1080 -20 {lab=ZC}
+N 1060 110 1080 110 {lab=ZB}
+N 1120 -180 1125 -180 {lab=VSS}
+N 1125 -180 1125 -185 {lab=VSS}
+N 1125 -185 1210 -185 {lab=VSS}
+C {lab_pin.sym} 1210 -185 2 0 {name=l21 lab=VSS}
+N 1120 -20 1125 -20 {lab=VSS}
+N 1125 -20 1125 -25 {lab=VSS}
+N 1125 -25 1210 -25 {lab=VSS}
+C {lab_pin.sym} 1210 -25 2 0 {name=l22 lab=VSS}
+T {bit switch} 1130 -280 0 0 0.2 0.2 {}
+T {cascode keeps
+the sink ratio} 1130 22 0 0 0.2 0.2 {}
+T {8 lsb of 1 uA,
+l of 8 um to match} 1130 152 0 0 0.2 0.2 {}
+C {ipin.sym} 1300 -180 0 0 {name=p23 lab=D2}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1400 -240 0 0 {name=I2P l=0.4u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1400 -120 0 0 {name=I2N l=0.45u w=0.5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1550 -240 0 0 {name=B2P l=0.4u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1550 -120 0 0 {name=B2N l=0.45u w=0.5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+N 1300 -180 1360 -180 {lab=D2}
+N 1380 -240 1360 -240 {lab=D2}
+N 1360 -240 1360 -180 {lab=D2}
+N 1360 -180 1360 -120 {lab=D2}
+N 1360 -120 1380 -120 {lab=D2}
+N 1420 -210 1420 -180 {lab=d2n}
+N 1420 -180 1420 -150 {lab=d2n}
+N 1420 -180 1480 -180 {lab=d2n}
+C {lab_wire.sym} 1480 -180 0 0 {name=l24 lab=d2n}
+N 1480 -180 1510 -180 {lab=d2n}
+N 1530 -240 1510 -240 {lab=d2n}
+N 1510 -240 1510 -180 {lab=d2n}
+N 1510 -180 1510 -120 {lab=d2n}
+N 1510 -120 1530 -120 {lab=d2n}
+N 1570 -210 1570 -180 {lab=b2}
+N 1570 -180 1570 -150 {lab=b2}
+N 1420 -240 1420 -270 {lab=VDD}
+N 1420 -270 1420 -290 {lab=VDD}
+N 1420 -290 1570 -290 {lab=VDD}
+N 1570 -290 1570 -270 {lab=VDD}
+N 1570 -270 1570 -240 {lab=VDD}
+C {lab_pin.sym} 1420 -290 0 0 {name=l25 lab=VDD}
+N 1420 -120 1420 -90 {lab=VSS}
+N 1420 -90 1420 220 {lab=VSS}
+N 1570 -120 1570 -90 {lab=VSS}
+N 1570 -90 1570 220 {lab=VSS}
+T {code buffer} 1440 -320 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1700 -180 0 0 {name=S2S l=0.45u w=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1700 -20 0 0 {name=S2C l=0.45u w=2u ng=4 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1700 110 0 0 {name=S2B l=8u w=8u ng=4 m=1 model=sg13_hv_nmos spiceprefix=X}
+N 1570 -180 1630 -180 {lab=b2}
+C {lab_wire.sym} 1630 -180 0 0 {name=l26 lab=b2}
+N 1630 -180 1680 -180 {lab=b2}
+N 1720 -210 1720 -330 {lab=sum}
+N 1720 -150 1720 -100 {lab=s2c}
+C {lab_wire.sym} 1720 -100 0 0 {name=l27 lab=s2c}
+N 1720 -100 1720 -50 {lab=s2c}
+N 1720 10 1720 60 {lab=s2b}
+C {lab_wire.sym} 1720 60 0 0 {name=l28 lab=s2b}
+N 1720 60 1720 80 {lab=s2b}
+N 1720 110 1720 140 {lab=VSS}
+N 1720 140 1720 220 {lab=VSS}
+C {lab_pin.sym} 1660 -20 0 0 {name=l29 lab=ZC}
+C {lab_pin.sym} 1660 110 0 0 {name=l30 lab=ZB}
+N 1660 -20 1680 -20 {lab=ZC}
+N 1660 110 1680 110 {lab=ZB}
+N 1720 -180 1725 -180 {lab=VSS}
+N 1725 -180 1725 -185 {lab=VSS}
+N 1725 -185 1810 -185 {lab=VSS}
+C {lab_pin.sym} 1810 -185 2 0 {name=l31 lab=VSS}
+N 1720 -20 1725 -20 {lab=VSS}
+N 1725 -20 1725 -25 {lab=VSS}
+N 1725 -25 1810 -25 {lab=VSS}
+C {lab_pin.sym} 1810 -25 2 0 {name=l32 lab=VSS}
+T {bit switch} 1730 -280 0 0 0.2 0.2 {}
+T {cascode keeps
+the sink ratio} 1730 22 0 0 0.2 0.2 {}
+T {4 lsb of 1 uA,
+l of 8 um to match} 1730 152 0 0 0.2 0.2 {}
+C {ipin.sym} 1900 -180 0 0 {name=p33 lab=D1}
+C {sg13g2_pr/sg13_hv_pmos.sym} 2000 -240 0 0 {name=I1P l=0.4u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 2000 -120 0 0 {name=I1N l=0.45u w=0.5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 2150 -240 0 0 {name=B1P l=0.4u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 2150 -120 0 0 {name=B1N l=0.45u w=0.5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+N 1900 -180 1960 -180 {lab=D1}
+N 1980 -240 1960 -240 {lab=D1}
+N 1960 -240 1960 -180 {lab=D1}
+N 1960 -180 1960 -120 {lab=D1}
+N 1960 -120 1980 -120 {lab=D1}
+N 2020 -210 2020 -180 {lab=d1n}
+N 2020 -180 2020 -150 {lab=d1n}
+N 2020 -180 2080 -180 {lab=d1n}
+C {lab_wire.sym} 2080 -180 0 0 {name=l34 lab=d1n}
+N 2080 -180 2110 -180 {lab=d1n}
+N 2130 -240 2110 -240 {lab=d1n}
+N 2110 -240 2110 -180 {lab=d1n}
+N 2110 -180 2110 -120 {lab=d1n}
+N 2110 -120 2130 -120 {lab=d1n}
+N 2170 -210 2170 -180 {lab=b1}
+N 2170 -180 2170 -150 {lab=b1}
+N 2020 -240 2020 -270 {lab=VDD}
+N 2020 -270 2020 -290 {lab=VDD}
+N 2020 -290 2170 -290 {lab=VDD}
+N 2170 -290 2170 -270 {lab=VDD}
+N 2170 -270 2170 -240 {lab=VDD}
+C {lab_pin.sym} 2020 -290 0 0 {name=l35 lab=VDD}
+N 2020 -120 2020 -90 {lab=VSS}
+N 2020 -90 2020 220 {lab=VSS}
+N 2170 -120 2170 -90 {lab=VSS}
+N 2170 -90 2170 220 {lab=VSS}
+T {code buffer} 2040 -320 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 2300 -180 0 0 {name=S1S l=0.45u w=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 2300 -20 0 0 {name=S1C l=0.45u w=1u ng=2 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 2300 110 0 0 {name=S1B l=8u w=4u ng=2 m=1 model=sg13_hv_nmos spiceprefix=X}
+N 2170 -180 2230 -180 {lab=b1}
+C {lab_wire.sym} 2230 -180 0 0 {name=l36 lab=b1}
+N 2230 -180 2280 -180 {lab=b1}
+N 2320 -210 2320 -330 {lab=sum}
+N 2320 -150 2320 -100 {lab=s1c}
+C {lab_wire.sym} 2320 -100 0 0 {name=l37 lab=s1c}
+N 2320 -100 2320 -50 {lab=s1c}
+N 2320 10 2320 60 {lab=s1b}
+C {lab_wire.sym} 2320 60 0 0 {name=l38 lab=s1b}
+N 2320 60 2320 80 {lab=s1b}
+N 2320 110 2320 140 {lab=VSS}
+N 2320 140 2320 220 {lab=VSS}
+C {lab_pin.sym} 2260 -20 0 0 {name=l39 lab=ZC}
+C {lab_pin.sym} 2260 110 0 0 {name=l40 lab=ZB}
+N 2260 -20 2280 -20 {lab=ZC}
+N 2260 110 2280 110 {lab=ZB}
+N 2320 -180 2325 -180 {lab=VSS}
+N 2325 -180 2325 -185 {lab=VSS}
+N 2325 -185 2410 -185 {lab=VSS}
+C {lab_pin.sym} 2410 -185 2 0 {name=l41 lab=VSS}
+N 2320 -20 2325 -20 {lab=VSS}
+N 2325 -20 2325 -25 {lab=VSS}
+N 2325 -25 2410 -25 {lab=VSS}
+C {lab_pin.sym} 2410 -25 2 0 {name=l42 lab=VSS}
+T {bit switch} 2330 -280 0 0 0.2 0.2 {}
+T {cascode keeps
+the sink ratio} 2330 22 0 0 0.2 0.2 {}
+T {2 lsb of 1 uA,
+l of 8 um to match} 2330 152 0 0 0.2 0.2 {}
+C {ipin.sym} 2500 -180 0 0 {name=p43 lab=D0}
+C {sg13g2_pr/sg13_hv_pmos.sym} 2600 -240 0 0 {name=I0P l=0.4u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 2600 -120 0 0 {name=I0N l=0.45u w=0.5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 2750 -240 0 0 {name=B0P l=0.4u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 2750 -120 0 0 {name=B0N l=0.45u w=0.5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+N 2500 -180 2560 -180 {lab=D0}
+N 2580 -240 2560 -240 {lab=D0}
+N 2560 -240 2560 -180 {lab=D0}
+N 2560 -180 2560 -120 {lab=D0}
+N 2560 -120 2580 -120 {lab=D0}
+N 2620 -210 2620 -180 {lab=d0n}
+N 2620 -180 2620 -150 {lab=d0n}
+N 2620 -180 2680 -180 {lab=d0n}
+C {lab_wire.sym} 2680 -180 0 0 {name=l44 lab=d0n}
+N 2680 -180 2710 -180 {lab=d0n}
+N 2730 -240 2710 -240 {lab=d0n}
+N 2710 -240 2710 -180 {lab=d0n}
+N 2710 -180 2710 -120 {lab=d0n}
+N 2710 -120 2730 -120 {lab=d0n}
+N 2770 -210 2770 -180 {lab=b0}
+N 2770 -180 2770 -150 {lab=b0}
+N 2620 -240 2620 -270 {lab=VDD}
+N 2620 -270 2620 -290 {lab=VDD}
+N 2620 -290 2770 -290 {lab=VDD}
+N 2770 -290 2770 -270 {lab=VDD}
+N 2770 -270 2770 -240 {lab=VDD}
+C {lab_pin.sym} 2620 -290 0 0 {name=l45 lab=VDD}
+N 2620 -120 2620 -90 {lab=VSS}
+N 2620 -90 2620 220 {lab=VSS}
+N 2770 -120 2770 -90 {lab=VSS}
+N 2770 -90 2770 220 {lab=VSS}
+T {code buffer} 2640 -320 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 2900 -180 0 0 {name=S0S l=0.45u w=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 2900 -20 0 0 {name=S0C l=0.45u w=0.5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 2900 110 0 0 {name=S0B l=8u w=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+N 2770 -180 2830 -180 {lab=b0}
+C {lab_wire.sym} 2830 -180 0 0 {name=l46 lab=b0}
+N 2830 -180 2880 -180 {lab=b0}
+N 2920 -210 2920 -330 {lab=sum}
+N 2920 -150 2920 -100 {lab=s0c}
+C {lab_wire.sym} 2920 -100 0 0 {name=l47 lab=s0c}
+N 2920 -100 2920 -50 {lab=s0c}
+N 2920 10 2920 60 {lab=s0b}
+C {lab_wire.sym} 2920 60 0 0 {name=l48 lab=s0b}
+N 2920 60 2920 80 {lab=s0b}
+N 2920 110 2920 140 {lab=VSS}
+N 2920 140 2920 220 {lab=VSS}
+C {lab_pin.sym} 2860 -20 0 0 {name=l49 lab=ZC}
+C {lab_pin.sym} 2860 110 0 0 {name=l50 lab=ZB}
+N 2860 -20 2880 -20 {lab=ZC}
+N 2860 110 2880 110 {lab=ZB}
+N 2920 -180 2925 -180 {lab=VSS}
+N 2925 -180 2925 -185 {lab=VSS}
+N 2925 -185 3010 -185 {lab=VSS}
+C {lab_pin.sym} 3010 -185 2 0 {name=l51 lab=VSS}
+N 2920 -20 2925 -20 {lab=VSS}
+N 2925 -20 2925 -25 {lab=VSS}
+N 2925 -25 3010 -25 {lab=VSS}
+C {lab_pin.sym} 3010 -25 2 0 {name=l52 lab=VSS}
+T {bit switch} 2930 -280 0 0 0.2 0.2 {}
+T {cascode keeps
+the sink ratio} 2930 22 0 0 0.2 0.2 {}
+T {1 lsb of 1 uA,
+l of 8 um to match} 2930 152 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 3180 -20 0 0 {name=FC l=0.45u w=42u ng=84 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 3180 110 0 0 {name=FB l=8u w=168u ng=84 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 3140 -20 0 0 {name=l53 lab=ZC}
+N 3140 -20 3160 -20 {lab=ZC}
+C {lab_pin.sym} 3140 110 0 0 {name=l54 lab=ZB}
+N 3140 110 3160 110 {lab=ZB}
+N 3200 -330 3200 -50 {lab=sum}
+N 3200 10 3200 60 {lab=fixs}
+C {lab_wire.sym} 3200 60 0 0 {name=l55 lab=fixs}
+N 3200 60 3200 80 {lab=fixs}
+N 3200 110 3200 140 {lab=VSS}
+N 3200 140 3200 220 {lab=VSS}
+N 3200 -20 3205 -20 {lab=VSS}
+N 3205 -20 3205 -25 {lab=VSS}
+N 3205 -25 3290 -25 {lab=VSS}
+C {lab_pin.sym} 3290 -25 2 0 {name=l56 lab=VSS}
+T {cascode of
+the fixed part} 3210 22 0 0 0.2 0.2 {}
+T {84 lsb always on, the 0.84
+floor, l of 8 um for matching} 3210 152 0 0 0.2 0.2 {}
+N 520 -330 1120 -330 {lab=sum}
+N 1120 -330 1720 -330 {lab=sum}
+N 1720 -330 2320 -330 {lab=sum}
+N 2320 -330 2920 -330 {lab=sum}
+N 2920 -330 3200 -330 {lab=sum}
+N 3200 -330 3300 -330 {lab=sum}
+N 3300 -330 3400 -330 {lab=sum}
+C {lab_wire.sym} 3300 -330 0 0 {name=l57 lab=sum}
+C {sg13g2_pr/sg13_hv_pmos.sym} 3420 -420 0 1 {name=PS l=2u w=64u ng=8 m=1 model=sg13_hv_pmos spiceprefix=X}
+N 3400 -420 3400 -450 {lab=VDD}
+N 3400 -450 3400 -500 {lab=VDD}
+N 3400 -390 3400 -360 {lab=sum}
+N 3400 -360 3400 -330 {lab=sum}
+N 3400 -360 3480 -360 {lab=sum}
+N 3480 -360 3480 -420 {lab=sum}
+C {sg13g2_pr/sg13_hv_pmos.sym} 3580 -420 0 0 {name=PC l=2u w=16u ng=2 m=1 model=sg13_hv_pmos spiceprefix=X}
+N 3440 -420 3480 -420 {lab=sum}
+N 3480 -420 3560 -420 {lab=sum}
+N 3600 -420 3600 -450 {lab=VDD}
+N 3600 -450 3600 -500 {lab=VDD}
+T {sum diode, 100 uA at code 16} 3220 -490 0 0 0.2 0.2 {}
+T {25 uA into the sc diode} 3620 -490 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 3580 110 0 0 {name=SCD l=1.8u w=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+N 3600 -390 3600 -300 {lab=SC}
+N 3600 -300 3600 -20 {lab=SC}
+N 3600 -20 3600 30 {lab=SC}
+N 3600 30 3600 80 {lab=SC}
+N 3600 30 3520 30 {lab=SC}
+N 3520 30 3520 110 {lab=SC}
+N 3520 110 3560 110 {lab=SC}
+N 3600 110 3600 140 {lab=VSS}
+N 3600 140 3600 220 {lab=VSS}
+N 3600 -300 3680 -300 {lab=SC}
+C {opin.sym} 3680 -300 0 0 {name=p58 lab=SC}
+T {same diode as
+the ptat nc leg} 3620 155 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 3840 -420 0 0 {name=PO l=2u w=124.8u ng=16 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 3780 -420 0 0 {name=l59 lab=sum}
+N 3780 -420 3820 -420 {lab=sum}
+N 3860 -420 3860 -450 {lab=VDD}
+N 3860 -450 3860 -500 {lab=VDD}
+T {1.95 of the sum into the sb reference,
+which puts the tt slope at 20 mV/dB} 3880 -490 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 3840 -20 0 0 {name=SBC l=0.45u w=16u ng=8 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 3880 110 0 1 {name=SBB l=1u w=16u ng=8 m=1 model=sg13_hv_nmos spiceprefix=X}
+N 3600 -20 3820 -20 {lab=SC}
+N 3860 -390 3860 -300 {lab=SB}
+N 3860 -300 3860 -50 {lab=SB}
+N 3860 10 3860 60 {lab=sbs}
+C {lab_wire.sym} 3860 60 0 0 {name=l60 lab=sbs}
+N 3860 60 3860 80 {lab=sbs}
+N 3860 110 3860 140 {lab=VSS}
+N 3860 140 3860 220 {lab=VSS}
+N 3860 -20 3865 -20 {lab=VSS}
+N 3865 -20 3865 -25 {lab=VSS}
+N 3865 -25 3950 -25 {lab=VSS}
+C {lab_pin.sym} 3950 -25 2 0 {name=l61 lab=VSS}
+N 3860 -300 4040 -300 {lab=SB}
+N 4040 -300 4040 0 {lab=SB}
+N 4040 0 4040 110 {lab=SB}
+N 4040 110 3900 110 {lab=SB}
+N 4040 -300 4100 -300 {lab=SB}
+C {opin.sym} 4100 -300 0 0 {name=p62 lab=SB}
+T {cascode of the
+eight units} 3870 22 0 0 0.2 0.2 {}
+T {eight units, diode through
+its cascode, so its mismatch
+to the rectifier tails
+stays near 1.5 %} 3870 152 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 4120 90 0 1 {name=CSB model=cap_cmim spiceprefix=X w=30u l=30u m=1}
+N 4040 0 4120 0 {lab=SB}
+N 4120 0 4120 60 {lab=SB}
+N 4120 120 4120 220 {lab=VSS}
+T {quiets the tail gate line} 4140 20 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 4560 90 0 1 {name=CSC model=cap_cmim spiceprefix=X w=30u l=30u m=1}
+C {lab_pin.sym} 4560 20 0 0 {name=l63 lab=SC}
+N 4560 20 4560 60 {lab=SC}
+N 4560 120 4560 220 {lab=VSS}
+T {quiets the cascode gate line} 4580 20 0 0 0.2 0.2 {}
+N 0 -500 3400 -500 {lab=VDD}
+N 3400 -500 3600 -500 {lab=VDD}
+N 3600 -500 3860 -500 {lab=VDD}
+N 0 220 220 220 {lab=VSS}
+N 220 220 370 220 {lab=VSS}
+N 370 220 520 220 {lab=VSS}
+N 520 220 820 220 {lab=VSS}
+N 820 220 970 220 {lab=VSS}
+N 970 220 1120 220 {lab=VSS}
+N 1120 220 1420 220 {lab=VSS}
+N 1420 220 1570 220 {lab=VSS}
+N 1570 220 1720 220 {lab=VSS}
+N 1720 220 2020 220 {lab=VSS}
+N 2020 220 2170 220 {lab=VSS}
+N 2170 220 2320 220 {lab=VSS}
+N 2320 220 2620 220 {lab=VSS}
+N 2620 220 2770 220 {lab=VSS}
+N 2770 220 2920 220 {lab=VSS}
+N 2920 220 3200 220 {lab=VSS}
+N 3200 220 3600 220 {lab=VSS}
+N 3600 220 3860 220 {lab=VSS}
+N 3860 220 4120 220 {lab=VSS}
+N 4120 220 4560 220 {lab=VSS}

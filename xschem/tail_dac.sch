@@ -4,392 +4,312 @@ K {}
 V {}
 S {}
 E {}
-C {opin.sym} -400 -200 0 0 {name=p1 lab=OUT}
-C {ipin.sym} -400 -170 0 0 {name=p2 lab=D3}
-C {ipin.sym} -400 -140 0 0 {name=p3 lab=D2}
-C {ipin.sym} -400 -110 0 0 {name=p4 lab=D1}
-C {ipin.sym} -400 -80 0 0 {name=p5 lab=D0}
-C {ipin.sym} -400 -50 0 0 {name=p6 lab=NB}
-C {ipin.sym} -400 -20 0 0 {name=p7 lab=NC}
-C {iopin.sym} -400 10 0 0 {name=p8 lab=VDD}
-C {iopin.sym} -400 40 0 0 {name=p9 lab=VSS}
-C {sg13g2_pr/sg13_hv_nmos.sym} 40 0 0 0 {name=M1 l=1u w=36u ng=18 m=1 model=sg13_hv_nmos spiceprefix=X}
-N 60 -30 80 -30 {lab=F}
-C {lab_pin.sym} 80 -30 2 0 {name=lM1_17 lab=F}
-N 20 0 0 0 {lab=NB}
-C {lab_pin.sym} 0 0 0 0 {name=lM1_19 lab=NB}
-N 60 30 80 30 {lab=VSS}
-C {lab_pin.sym} 80 30 2 0 {name=lM1_21 lab=VSS}
-N 60 0 80 0 {lab=VSS}
-C {lab_pin.sym} 80 0 2 0 {name=lM1_23 lab=VSS}
-T {18 units, fixed 0.45 mA} 110 -45 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 560 0 0 0 {name=M2 l=0.45u w=36u ng=18 m=1 model=sg13_hv_nmos spiceprefix=X}
-N 580 -30 600 -30 {lab=OUT}
-C {lab_pin.sym} 600 -30 2 0 {name=lM2_27 lab=OUT}
-N 540 0 520 0 {lab=NC}
-C {lab_pin.sym} 520 0 0 0 {name=lM2_29 lab=NC}
-N 580 30 600 30 {lab=F}
-C {lab_pin.sym} 600 30 2 0 {name=lM2_31 lab=F}
-N 580 0 600 0 {lab=VSS}
-C {lab_pin.sym} 600 0 2 0 {name=lM2_33 lab=VSS}
-T {cascode of the fixed part} 630 -45 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1080 0 0 0 {name=M3 l=1u w=4u ng=2 m=1 model=sg13_hv_nmos spiceprefix=X}
-N 1100 -30 1120 -30 {lab=S3}
-C {lab_pin.sym} 1120 -30 2 0 {name=lM3_37 lab=S3}
-N 1060 0 1040 0 {lab=NB}
-C {lab_pin.sym} 1040 0 0 0 {name=lM3_39 lab=NB}
-N 1100 30 1120 30 {lab=VSS}
-C {lab_pin.sym} 1120 30 2 0 {name=lM3_41 lab=VSS}
-N 1100 0 1120 0 {lab=VSS}
-C {lab_pin.sym} 1120 0 2 0 {name=lM3_43 lab=VSS}
-T {2 units, 8 lsb} 1150 -45 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 40 200 0 0 {name=M4 l=0.45u w=4u ng=2 m=1 model=sg13_hv_nmos spiceprefix=X}
-N 60 170 80 170 {lab=C3}
-C {lab_pin.sym} 80 170 2 0 {name=lM4_47 lab=C3}
-N 20 200 0 200 {lab=NC}
-C {lab_pin.sym} 0 200 0 0 {name=lM4_49 lab=NC}
-N 60 230 80 230 {lab=S3}
-C {lab_pin.sym} 80 230 2 0 {name=lM4_51 lab=S3}
-N 60 200 80 200 {lab=VSS}
-C {lab_pin.sym} 80 200 2 0 {name=lM4_53 lab=VSS}
-T {cascode} 110 155 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 560 200 0 0 {name=M5 l=0.45u w=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-N 580 170 600 170 {lab=OUT}
-C {lab_pin.sym} 600 170 2 0 {name=lM5_57 lab=OUT}
-N 540 200 520 200 {lab=E3}
-C {lab_pin.sym} 520 200 0 0 {name=lM5_59 lab=E3}
-N 580 230 600 230 {lab=C3}
-C {lab_pin.sym} 600 230 2 0 {name=lM5_61 lab=C3}
-N 580 200 600 200 {lab=VSS}
-C {lab_pin.sym} 600 200 2 0 {name=lM5_63 lab=VSS}
-T {switch, under 0.1 V drop at 50 uA} 630 155 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1080 200 0 0 {name=M6 l=0.45u w=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-N 1100 170 1120 170 {lab=VDD}
-C {lab_pin.sym} 1120 170 2 0 {name=lM6_67 lab=VDD}
-N 1060 200 1040 200 {lab=X3}
-C {lab_pin.sym} 1040 200 0 0 {name=lM6_69 lab=X3}
-N 1100 230 1120 230 {lab=C3}
-C {lab_pin.sym} 1120 230 2 0 {name=lM6_71 lab=C3}
-N 1100 200 1120 200 {lab=VSS}
-C {lab_pin.sym} 1120 200 2 0 {name=lM6_73 lab=VSS}
-T {dump keeps the branch in saturation when off} 1150 155 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 40 400 0 0 {name=M7 l=1u w=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-N 60 370 80 370 {lab=S2}
-C {lab_pin.sym} 80 370 2 0 {name=lM7_77 lab=S2}
-N 20 400 0 400 {lab=NB}
-C {lab_pin.sym} 0 400 0 0 {name=lM7_79 lab=NB}
-N 60 430 80 430 {lab=VSS}
-C {lab_pin.sym} 80 430 2 0 {name=lM7_81 lab=VSS}
-N 60 400 80 400 {lab=VSS}
-C {lab_pin.sym} 80 400 2 0 {name=lM7_83 lab=VSS}
-T {1 unit, 4 lsb} 110 355 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 560 400 0 0 {name=M8 l=0.45u w=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-N 580 370 600 370 {lab=C2}
-C {lab_pin.sym} 600 370 2 0 {name=lM8_87 lab=C2}
-N 540 400 520 400 {lab=NC}
-C {lab_pin.sym} 520 400 0 0 {name=lM8_89 lab=NC}
-N 580 430 600 430 {lab=S2}
-C {lab_pin.sym} 600 430 2 0 {name=lM8_91 lab=S2}
-N 580 400 600 400 {lab=VSS}
-C {lab_pin.sym} 600 400 2 0 {name=lM8_93 lab=VSS}
-T {cascode} 630 355 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1080 400 0 0 {name=M9 l=0.45u w=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-N 1100 370 1120 370 {lab=OUT}
-C {lab_pin.sym} 1120 370 2 0 {name=lM9_97 lab=OUT}
-N 1060 400 1040 400 {lab=E2}
-C {lab_pin.sym} 1040 400 0 0 {name=lM9_99 lab=E2}
-N 1100 430 1120 430 {lab=C2}
-C {lab_pin.sym} 1120 430 2 0 {name=lM9_101 lab=C2}
-N 1100 400 1120 400 {lab=VSS}
-C {lab_pin.sym} 1120 400 2 0 {name=lM9_103 lab=VSS}
-T {switch, under 0.1 V drop at 50 uA} 1150 355 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 40 600 0 0 {name=M10 l=0.45u w=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-N 60 570 80 570 {lab=VDD}
-C {lab_pin.sym} 80 570 2 0 {name=lM10_107 lab=VDD}
-N 20 600 0 600 {lab=X2}
-C {lab_pin.sym} 0 600 0 0 {name=lM10_109 lab=X2}
-N 60 630 80 630 {lab=C2}
-C {lab_pin.sym} 80 630 2 0 {name=lM10_111 lab=C2}
-N 60 600 80 600 {lab=VSS}
-C {lab_pin.sym} 80 600 2 0 {name=lM10_113 lab=VSS}
-T {dump keeps the branch in saturation when off} 110 555 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 560 600 0 0 {name=M11 l=1u w=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-N 580 570 600 570 {lab=S1}
-C {lab_pin.sym} 600 570 2 0 {name=lM11_117 lab=S1}
-N 540 600 520 600 {lab=NB}
-C {lab_pin.sym} 520 600 0 0 {name=lM11_119 lab=NB}
-N 580 630 600 630 {lab=T1}
-C {lab_pin.sym} 600 630 2 0 {name=lM11_121 lab=T1}
-N 580 600 600 600 {lab=VSS}
-C {lab_pin.sym} 600 600 2 0 {name=lM11_123 lab=VSS}
-T {2 units in series, 2 lsb} 630 555 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1080 600 0 0 {name=M12 l=1u w=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-N 1100 570 1120 570 {lab=T1}
-C {lab_pin.sym} 1120 570 2 0 {name=lM12_127 lab=T1}
-N 1060 600 1040 600 {lab=NB}
-C {lab_pin.sym} 1040 600 0 0 {name=lM12_129 lab=NB}
-N 1100 630 1120 630 {lab=VSS}
-C {lab_pin.sym} 1120 630 2 0 {name=lM12_131 lab=VSS}
-N 1100 600 1120 600 {lab=VSS}
-C {lab_pin.sym} 1120 600 2 0 {name=lM12_133 lab=VSS}
-T {2 units in series, 2 lsb} 1150 555 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 40 800 0 0 {name=M13 l=0.45u w=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-N 60 770 80 770 {lab=C1}
-C {lab_pin.sym} 80 770 2 0 {name=lM13_137 lab=C1}
-N 20 800 0 800 {lab=NC}
-C {lab_pin.sym} 0 800 0 0 {name=lM13_139 lab=NC}
-N 60 830 80 830 {lab=S1}
-C {lab_pin.sym} 80 830 2 0 {name=lM13_141 lab=S1}
-N 60 800 80 800 {lab=VSS}
-C {lab_pin.sym} 80 800 2 0 {name=lM13_143 lab=VSS}
-T {cascode} 110 755 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 560 800 0 0 {name=M14 l=0.45u w=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-N 580 770 600 770 {lab=OUT}
-C {lab_pin.sym} 600 770 2 0 {name=lM14_147 lab=OUT}
-N 540 800 520 800 {lab=E1}
-C {lab_pin.sym} 520 800 0 0 {name=lM14_149 lab=E1}
-N 580 830 600 830 {lab=C1}
-C {lab_pin.sym} 600 830 2 0 {name=lM14_151 lab=C1}
-N 580 800 600 800 {lab=VSS}
-C {lab_pin.sym} 600 800 2 0 {name=lM14_153 lab=VSS}
-T {switch, under 0.1 V drop at 50 uA} 630 755 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1080 800 0 0 {name=M15 l=0.45u w=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-N 1100 770 1120 770 {lab=VDD}
-C {lab_pin.sym} 1120 770 2 0 {name=lM15_157 lab=VDD}
-N 1060 800 1040 800 {lab=X1}
-C {lab_pin.sym} 1040 800 0 0 {name=lM15_159 lab=X1}
-N 1100 830 1120 830 {lab=C1}
-C {lab_pin.sym} 1120 830 2 0 {name=lM15_161 lab=C1}
-N 1100 800 1120 800 {lab=VSS}
-C {lab_pin.sym} 1120 800 2 0 {name=lM15_163 lab=VSS}
-T {dump keeps the branch in saturation when off} 1150 755 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 40 1000 0 0 {name=M16 l=1u w=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-N 60 970 80 970 {lab=S0}
-C {lab_pin.sym} 80 970 2 0 {name=lM16_167 lab=S0}
-N 20 1000 0 1000 {lab=NB}
-C {lab_pin.sym} 0 1000 0 0 {name=lM16_169 lab=NB}
-N 60 1030 80 1030 {lab=U1}
-C {lab_pin.sym} 80 1030 2 0 {name=lM16_171 lab=U1}
-N 60 1000 80 1000 {lab=VSS}
-C {lab_pin.sym} 80 1000 2 0 {name=lM16_173 lab=VSS}
-T {4 units in series, 1 lsb} 110 955 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 560 1000 0 0 {name=M17 l=1u w=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-N 580 970 600 970 {lab=U1}
-C {lab_pin.sym} 600 970 2 0 {name=lM17_177 lab=U1}
-N 540 1000 520 1000 {lab=NB}
-C {lab_pin.sym} 520 1000 0 0 {name=lM17_179 lab=NB}
-N 580 1030 600 1030 {lab=U2}
-C {lab_pin.sym} 600 1030 2 0 {name=lM17_181 lab=U2}
-N 580 1000 600 1000 {lab=VSS}
-C {lab_pin.sym} 600 1000 2 0 {name=lM17_183 lab=VSS}
-T {4 units in series, 1 lsb} 630 955 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1080 1000 0 0 {name=M18 l=1u w=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-N 1100 970 1120 970 {lab=U2}
-C {lab_pin.sym} 1120 970 2 0 {name=lM18_187 lab=U2}
-N 1060 1000 1040 1000 {lab=NB}
-C {lab_pin.sym} 1040 1000 0 0 {name=lM18_189 lab=NB}
-N 1100 1030 1120 1030 {lab=U3}
-C {lab_pin.sym} 1120 1030 2 0 {name=lM18_191 lab=U3}
-N 1100 1000 1120 1000 {lab=VSS}
-C {lab_pin.sym} 1120 1000 2 0 {name=lM18_193 lab=VSS}
-T {4 units in series, 1 lsb} 1150 955 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 40 1200 0 0 {name=M19 l=1u w=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-N 60 1170 80 1170 {lab=U3}
-C {lab_pin.sym} 80 1170 2 0 {name=lM19_197 lab=U3}
-N 20 1200 0 1200 {lab=NB}
-C {lab_pin.sym} 0 1200 0 0 {name=lM19_199 lab=NB}
-N 60 1230 80 1230 {lab=VSS}
-C {lab_pin.sym} 80 1230 2 0 {name=lM19_201 lab=VSS}
-N 60 1200 80 1200 {lab=VSS}
-C {lab_pin.sym} 80 1200 2 0 {name=lM19_203 lab=VSS}
-T {4 units in series, 1 lsb} 110 1155 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 560 1200 0 0 {name=M20 l=0.45u w=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-N 580 1170 600 1170 {lab=C0}
-C {lab_pin.sym} 600 1170 2 0 {name=lM20_207 lab=C0}
-N 540 1200 520 1200 {lab=NC}
-C {lab_pin.sym} 520 1200 0 0 {name=lM20_209 lab=NC}
-N 580 1230 600 1230 {lab=S0}
-C {lab_pin.sym} 600 1230 2 0 {name=lM20_211 lab=S0}
-N 580 1200 600 1200 {lab=VSS}
-C {lab_pin.sym} 600 1200 2 0 {name=lM20_213 lab=VSS}
-T {cascode} 630 1155 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1080 1200 0 0 {name=M21 l=0.45u w=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-N 1100 1170 1120 1170 {lab=OUT}
-C {lab_pin.sym} 1120 1170 2 0 {name=lM21_217 lab=OUT}
-N 1060 1200 1040 1200 {lab=E0}
-C {lab_pin.sym} 1040 1200 0 0 {name=lM21_219 lab=E0}
-N 1100 1230 1120 1230 {lab=C0}
-C {lab_pin.sym} 1120 1230 2 0 {name=lM21_221 lab=C0}
-N 1100 1200 1120 1200 {lab=VSS}
-C {lab_pin.sym} 1120 1200 2 0 {name=lM21_223 lab=VSS}
-T {switch, under 0.1 V drop at 50 uA} 1150 1155 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 40 1400 0 0 {name=M22 l=0.45u w=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-N 60 1370 80 1370 {lab=VDD}
-C {lab_pin.sym} 80 1370 2 0 {name=lM22_227 lab=VDD}
-N 20 1400 0 1400 {lab=X0}
-C {lab_pin.sym} 0 1400 0 0 {name=lM22_229 lab=X0}
-N 60 1430 80 1430 {lab=C0}
-C {lab_pin.sym} 80 1430 2 0 {name=lM22_231 lab=C0}
-N 60 1400 80 1400 {lab=VSS}
-C {lab_pin.sym} 80 1400 2 0 {name=lM22_233 lab=VSS}
-T {dump keeps the branch in saturation when off} 110 1355 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 560 1400 0 0 {name=M23 l=0.4u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-N 580 1430 600 1430 {lab=X3}
-C {lab_pin.sym} 600 1430 2 0 {name=lM23_237 lab=X3}
-N 540 1400 520 1400 {lab=D3}
-C {lab_pin.sym} 520 1400 0 0 {name=lM23_239 lab=D3}
-N 580 1370 600 1370 {lab=VDD}
-C {lab_pin.sym} 600 1370 2 0 {name=lM23_241 lab=VDD}
-N 580 1400 600 1400 {lab=VDD}
-C {lab_pin.sym} 600 1400 2 0 {name=lM23_243 lab=VDD}
-T {code buffer} 630 1355 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1080 1400 0 0 {name=M24 l=0.45u w=0.5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-N 1100 1370 1120 1370 {lab=X3}
-C {lab_pin.sym} 1120 1370 2 0 {name=lM24_247 lab=X3}
-N 1060 1400 1040 1400 {lab=D3}
-C {lab_pin.sym} 1040 1400 0 0 {name=lM24_249 lab=D3}
-N 1100 1430 1120 1430 {lab=VSS}
-C {lab_pin.sym} 1120 1430 2 0 {name=lM24_251 lab=VSS}
-N 1100 1400 1120 1400 {lab=VSS}
-C {lab_pin.sym} 1120 1400 2 0 {name=lM24_253 lab=VSS}
-T {code buffer} 1150 1355 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 40 1600 0 0 {name=M25 l=0.4u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-N 60 1630 80 1630 {lab=E3}
-C {lab_pin.sym} 80 1630 2 0 {name=lM25_257 lab=E3}
-N 20 1600 0 1600 {lab=X3}
-C {lab_pin.sym} 0 1600 0 0 {name=lM25_259 lab=X3}
-N 60 1570 80 1570 {lab=VDD}
-C {lab_pin.sym} 80 1570 2 0 {name=lM25_261 lab=VDD}
-N 60 1600 80 1600 {lab=VDD}
-C {lab_pin.sym} 80 1600 2 0 {name=lM25_263 lab=VDD}
-T {code buffer} 110 1555 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 560 1600 0 0 {name=M26 l=0.45u w=0.5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-N 580 1570 600 1570 {lab=E3}
-C {lab_pin.sym} 600 1570 2 0 {name=lM26_267 lab=E3}
-N 540 1600 520 1600 {lab=X3}
-C {lab_pin.sym} 520 1600 0 0 {name=lM26_269 lab=X3}
-N 580 1630 600 1630 {lab=VSS}
-C {lab_pin.sym} 600 1630 2 0 {name=lM26_271 lab=VSS}
-N 580 1600 600 1600 {lab=VSS}
-C {lab_pin.sym} 600 1600 2 0 {name=lM26_273 lab=VSS}
-T {code buffer} 630 1555 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 1080 1600 0 0 {name=M27 l=0.4u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-N 1100 1630 1120 1630 {lab=X2}
-C {lab_pin.sym} 1120 1630 2 0 {name=lM27_277 lab=X2}
-N 1060 1600 1040 1600 {lab=D2}
-C {lab_pin.sym} 1040 1600 0 0 {name=lM27_279 lab=D2}
-N 1100 1570 1120 1570 {lab=VDD}
-C {lab_pin.sym} 1120 1570 2 0 {name=lM27_281 lab=VDD}
-N 1100 1600 1120 1600 {lab=VDD}
-C {lab_pin.sym} 1120 1600 2 0 {name=lM27_283 lab=VDD}
-T {code buffer} 1150 1555 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 40 1800 0 0 {name=M28 l=0.45u w=0.5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-N 60 1770 80 1770 {lab=X2}
-C {lab_pin.sym} 80 1770 2 0 {name=lM28_287 lab=X2}
-N 20 1800 0 1800 {lab=D2}
-C {lab_pin.sym} 0 1800 0 0 {name=lM28_289 lab=D2}
-N 60 1830 80 1830 {lab=VSS}
-C {lab_pin.sym} 80 1830 2 0 {name=lM28_291 lab=VSS}
-N 60 1800 80 1800 {lab=VSS}
-C {lab_pin.sym} 80 1800 2 0 {name=lM28_293 lab=VSS}
-T {code buffer} 110 1755 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 560 1800 0 0 {name=M29 l=0.4u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-N 580 1830 600 1830 {lab=E2}
-C {lab_pin.sym} 600 1830 2 0 {name=lM29_297 lab=E2}
-N 540 1800 520 1800 {lab=X2}
-C {lab_pin.sym} 520 1800 0 0 {name=lM29_299 lab=X2}
-N 580 1770 600 1770 {lab=VDD}
-C {lab_pin.sym} 600 1770 2 0 {name=lM29_301 lab=VDD}
-N 580 1800 600 1800 {lab=VDD}
-C {lab_pin.sym} 600 1800 2 0 {name=lM29_303 lab=VDD}
-T {code buffer} 630 1755 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1080 1800 0 0 {name=M30 l=0.45u w=0.5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-N 1100 1770 1120 1770 {lab=E2}
-C {lab_pin.sym} 1120 1770 2 0 {name=lM30_307 lab=E2}
-N 1060 1800 1040 1800 {lab=X2}
-C {lab_pin.sym} 1040 1800 0 0 {name=lM30_309 lab=X2}
-N 1100 1830 1120 1830 {lab=VSS}
-C {lab_pin.sym} 1120 1830 2 0 {name=lM30_311 lab=VSS}
-N 1100 1800 1120 1800 {lab=VSS}
-C {lab_pin.sym} 1120 1800 2 0 {name=lM30_313 lab=VSS}
-T {code buffer} 1150 1755 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 40 2000 0 0 {name=M31 l=0.4u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-N 60 2030 80 2030 {lab=X1}
-C {lab_pin.sym} 80 2030 2 0 {name=lM31_317 lab=X1}
-N 20 2000 0 2000 {lab=D1}
-C {lab_pin.sym} 0 2000 0 0 {name=lM31_319 lab=D1}
-N 60 1970 80 1970 {lab=VDD}
-C {lab_pin.sym} 80 1970 2 0 {name=lM31_321 lab=VDD}
-N 60 2000 80 2000 {lab=VDD}
-C {lab_pin.sym} 80 2000 2 0 {name=lM31_323 lab=VDD}
-T {code buffer} 110 1955 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 560 2000 0 0 {name=M32 l=0.45u w=0.5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-N 580 1970 600 1970 {lab=X1}
-C {lab_pin.sym} 600 1970 2 0 {name=lM32_327 lab=X1}
-N 540 2000 520 2000 {lab=D1}
-C {lab_pin.sym} 520 2000 0 0 {name=lM32_329 lab=D1}
-N 580 2030 600 2030 {lab=VSS}
-C {lab_pin.sym} 600 2030 2 0 {name=lM32_331 lab=VSS}
-N 580 2000 600 2000 {lab=VSS}
-C {lab_pin.sym} 600 2000 2 0 {name=lM32_333 lab=VSS}
-T {code buffer} 630 1955 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 1080 2000 0 0 {name=M33 l=0.4u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-N 1100 2030 1120 2030 {lab=E1}
-C {lab_pin.sym} 1120 2030 2 0 {name=lM33_337 lab=E1}
-N 1060 2000 1040 2000 {lab=X1}
-C {lab_pin.sym} 1040 2000 0 0 {name=lM33_339 lab=X1}
-N 1100 1970 1120 1970 {lab=VDD}
-C {lab_pin.sym} 1120 1970 2 0 {name=lM33_341 lab=VDD}
-N 1100 2000 1120 2000 {lab=VDD}
-C {lab_pin.sym} 1120 2000 2 0 {name=lM33_343 lab=VDD}
-T {code buffer} 1150 1955 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 40 2200 0 0 {name=M34 l=0.45u w=0.5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-N 60 2170 80 2170 {lab=E1}
-C {lab_pin.sym} 80 2170 2 0 {name=lM34_347 lab=E1}
-N 20 2200 0 2200 {lab=X1}
-C {lab_pin.sym} 0 2200 0 0 {name=lM34_349 lab=X1}
-N 60 2230 80 2230 {lab=VSS}
-C {lab_pin.sym} 80 2230 2 0 {name=lM34_351 lab=VSS}
-N 60 2200 80 2200 {lab=VSS}
-C {lab_pin.sym} 80 2200 2 0 {name=lM34_353 lab=VSS}
-T {code buffer} 110 2155 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 560 2200 0 0 {name=M35 l=0.4u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-N 580 2230 600 2230 {lab=X0}
-C {lab_pin.sym} 600 2230 2 0 {name=lM35_357 lab=X0}
-N 540 2200 520 2200 {lab=D0}
-C {lab_pin.sym} 520 2200 0 0 {name=lM35_359 lab=D0}
-N 580 2170 600 2170 {lab=VDD}
-C {lab_pin.sym} 600 2170 2 0 {name=lM35_361 lab=VDD}
-N 580 2200 600 2200 {lab=VDD}
-C {lab_pin.sym} 600 2200 2 0 {name=lM35_363 lab=VDD}
-T {code buffer} 630 2155 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1080 2200 0 0 {name=M36 l=0.45u w=0.5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-N 1100 2170 1120 2170 {lab=X0}
-C {lab_pin.sym} 1120 2170 2 0 {name=lM36_367 lab=X0}
-N 1060 2200 1040 2200 {lab=D0}
-C {lab_pin.sym} 1040 2200 0 0 {name=lM36_369 lab=D0}
-N 1100 2230 1120 2230 {lab=VSS}
-C {lab_pin.sym} 1120 2230 2 0 {name=lM36_371 lab=VSS}
-N 1100 2200 1120 2200 {lab=VSS}
-C {lab_pin.sym} 1120 2200 2 0 {name=lM36_373 lab=VSS}
-T {code buffer} 1150 2155 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 40 2400 0 0 {name=M37 l=0.4u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-N 60 2430 80 2430 {lab=E0}
-C {lab_pin.sym} 80 2430 2 0 {name=lM37_377 lab=E0}
-N 20 2400 0 2400 {lab=X0}
-C {lab_pin.sym} 0 2400 0 0 {name=lM37_379 lab=X0}
-N 60 2370 80 2370 {lab=VDD}
-C {lab_pin.sym} 80 2370 2 0 {name=lM37_381 lab=VDD}
-N 60 2400 80 2400 {lab=VDD}
-C {lab_pin.sym} 80 2400 2 0 {name=lM37_383 lab=VDD}
-T {code buffer} 110 2355 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 560 2400 0 0 {name=M38 l=0.45u w=0.5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-N 580 2370 600 2370 {lab=E0}
-C {lab_pin.sym} 600 2370 2 0 {name=lM38_387 lab=E0}
-N 540 2400 520 2400 {lab=X0}
-C {lab_pin.sym} 520 2400 0 0 {name=lM38_389 lab=X0}
-N 580 2430 600 2430 {lab=VSS}
-C {lab_pin.sym} 600 2430 2 0 {name=lM38_391 lab=VSS}
-N 580 2400 600 2400 {lab=VSS}
-C {lab_pin.sym} 600 2400 2 0 {name=lM38_393 lab=VSS}
-T {code buffer} 630 2355 0 0 0.2 0.2 {}
+T {code buffer} -20 150 0 0 0.2 0.2 {}
+T {dump keeps the branch
+in saturation when off} 290 70 0 0 0.2 0.2 {}
+T {switch, under 0.1 V drop at 50 uA} 670 -140 0 0 0.2 0.2 {}
+T {cascode} 785 225 0 0 0.2 0.2 {}
+T {2 units, 8 lsb} 785 325 0 0 0.2 0.2 {}
+T {code buffer} 930 150 0 0 0.2 0.2 {}
+T {dump} 1240 70 0 0 0.2 0.2 {}
+T {switch} 1620 -140 0 0 0.2 0.2 {}
+T {cascode} 1735 225 0 0 0.2 0.2 {}
+T {1 unit, 4 lsb} 1735 325 0 0 0.2 0.2 {}
+T {code buffer} 1880 150 0 0 0.2 0.2 {}
+T {dump} 2190 70 0 0 0.2 0.2 {}
+T {switch} 2570 -140 0 0 0.2 0.2 {}
+T {cascode} 2685 225 0 0 0.2 0.2 {}
+T {2 units in series, 2 lsb} 2685 325 0 0 0.2 0.2 {}
+T {code buffer} 2830 150 0 0 0.2 0.2 {}
+T {dump} 3140 70 0 0 0.2 0.2 {}
+T {switch} 3520 -140 0 0 0.2 0.2 {}
+T {cascode} 3635 225 0 0 0.2 0.2 {}
+T {4 units in series, 1 lsb} 3635 325 0 0 0.2 0.2 {}
+T {cascode of the fixed part} 4040 225 0 0 0.2 0.2 {}
+T {18 units, fixed 0.45 mA} 4040 325 0 0 0.2 0.2 {}
+N -40 0 20 0 {lab=D3}
+N 60 -30 60 30 {lab=X3}
+N 20 -60 20 60 {lab=D3}
+N 60 -110 60 -90 {lab=VDD}
+N 60 -110 150 -110 {lab=VDD}
+N 150 -110 150 -60 {lab=VDD}
+N 60 -60 150 -60 {lab=VDD}
+N 60 90 60 120 {lab=VSS}
+N 60 120 150 120 {lab=VSS}
+N 150 60 150 120 {lab=VSS}
+N 60 60 150 60 {lab=VSS}
+N 500 -30 500 30 {lab=E3}
+N 460 -60 460 60 {lab=X3}
+N 500 -110 500 -90 {lab=VDD}
+N 500 -110 590 -110 {lab=VDD}
+N 590 -110 590 -60 {lab=VDD}
+N 500 -60 590 -60 {lab=VDD}
+N 500 90 500 120 {lab=VSS}
+N 500 120 590 120 {lab=VSS}
+N 590 60 590 120 {lab=VSS}
+N 500 60 590 60 {lab=VSS}
+N 60 0 240 0 {lab=X3}
+N 200 -150 200 0 {lab=X3}
+N 200 -150 460 -150 {lab=X3}
+N 460 -150 460 -60 {lab=X3}
+N 500 0 620 0 {lab=E3}
+N 280 -60 280 -30 {lab=VDD}
+N 280 0 360 0 {lab=VSS}
+N 660 -250 660 -30 {lab=OUT}
+N 280 30 280 160 {lab=C3}
+N 280 160 660 160 {lab=C3}
+N 660 30 660 200 {lab=C3}
+N 660 260 660 300 {lab=S3}
+N -300 230 620 230 {lab=NC}
+N -300 330 620 330 {lab=NB}
+N 660 330 760 330 {lab=VSS}
+N 660 360 660 720 {lab=VSS}
+N 660 0 760 0 {lab=VSS}
+N 660 230 760 230 {lab=VSS}
+N 760 0 760 720 {lab=VSS}
+N 910 0 970 0 {lab=D2}
+N 1010 -30 1010 30 {lab=X2}
+N 970 -60 970 60 {lab=D2}
+N 1010 -110 1010 -90 {lab=VDD}
+N 1010 -110 1100 -110 {lab=VDD}
+N 1100 -110 1100 -60 {lab=VDD}
+N 1010 -60 1100 -60 {lab=VDD}
+N 1010 90 1010 120 {lab=VSS}
+N 1010 120 1100 120 {lab=VSS}
+N 1100 60 1100 120 {lab=VSS}
+N 1010 60 1100 60 {lab=VSS}
+N 1450 -30 1450 30 {lab=E2}
+N 1410 -60 1410 60 {lab=X2}
+N 1450 -110 1450 -90 {lab=VDD}
+N 1450 -110 1540 -110 {lab=VDD}
+N 1540 -110 1540 -60 {lab=VDD}
+N 1450 -60 1540 -60 {lab=VDD}
+N 1450 90 1450 120 {lab=VSS}
+N 1450 120 1540 120 {lab=VSS}
+N 1540 60 1540 120 {lab=VSS}
+N 1450 60 1540 60 {lab=VSS}
+N 1010 0 1190 0 {lab=X2}
+N 1150 -150 1150 0 {lab=X2}
+N 1150 -150 1410 -150 {lab=X2}
+N 1410 -150 1410 -60 {lab=X2}
+N 1450 0 1570 0 {lab=E2}
+N 1230 -60 1230 -30 {lab=VDD}
+N 1230 0 1310 0 {lab=VSS}
+N 1610 -250 1610 -30 {lab=OUT}
+N 1230 30 1230 160 {lab=C2}
+N 1230 160 1610 160 {lab=C2}
+N 1610 30 1610 200 {lab=C2}
+N 1610 260 1610 300 {lab=S2}
+N 1550 230 1570 230 {lab=NC}
+N 1550 330 1570 330 {lab=NB}
+N 1610 330 1710 330 {lab=VSS}
+N 1610 360 1610 720 {lab=VSS}
+N 1610 0 1710 0 {lab=VSS}
+N 1610 230 1710 230 {lab=VSS}
+N 1710 0 1710 720 {lab=VSS}
+N 1860 0 1920 0 {lab=D1}
+N 1960 -30 1960 30 {lab=X1}
+N 1920 -60 1920 60 {lab=D1}
+N 1960 -110 1960 -90 {lab=VDD}
+N 1960 -110 2050 -110 {lab=VDD}
+N 2050 -110 2050 -60 {lab=VDD}
+N 1960 -60 2050 -60 {lab=VDD}
+N 1960 90 1960 120 {lab=VSS}
+N 1960 120 2050 120 {lab=VSS}
+N 2050 60 2050 120 {lab=VSS}
+N 1960 60 2050 60 {lab=VSS}
+N 2400 -30 2400 30 {lab=E1}
+N 2360 -60 2360 60 {lab=X1}
+N 2400 -110 2400 -90 {lab=VDD}
+N 2400 -110 2490 -110 {lab=VDD}
+N 2490 -110 2490 -60 {lab=VDD}
+N 2400 -60 2490 -60 {lab=VDD}
+N 2400 90 2400 120 {lab=VSS}
+N 2400 120 2490 120 {lab=VSS}
+N 2490 60 2490 120 {lab=VSS}
+N 2400 60 2490 60 {lab=VSS}
+N 1960 0 2140 0 {lab=X1}
+N 2100 -150 2100 0 {lab=X1}
+N 2100 -150 2360 -150 {lab=X1}
+N 2360 -150 2360 -60 {lab=X1}
+N 2400 0 2520 0 {lab=E1}
+N 2180 -60 2180 -30 {lab=VDD}
+N 2180 0 2260 0 {lab=VSS}
+N 2560 -250 2560 -30 {lab=OUT}
+N 2180 30 2180 160 {lab=C1}
+N 2180 160 2560 160 {lab=C1}
+N 2560 30 2560 200 {lab=C1}
+N 2560 260 2560 300 {lab=S1}
+N 2500 230 2520 230 {lab=NC}
+N 2500 330 2520 330 {lab=NB}
+N 2560 330 2660 330 {lab=VSS}
+N 2560 360 2560 400 {lab=T1}
+N 2500 430 2520 430 {lab=NB}
+N 2560 430 2660 430 {lab=VSS}
+N 2560 460 2560 720 {lab=VSS}
+N 2560 0 2660 0 {lab=VSS}
+N 2560 230 2660 230 {lab=VSS}
+N 2660 0 2660 720 {lab=VSS}
+N 2810 0 2870 0 {lab=D0}
+N 2910 -30 2910 30 {lab=X0}
+N 2870 -60 2870 60 {lab=D0}
+N 2910 -110 2910 -90 {lab=VDD}
+N 2910 -110 3000 -110 {lab=VDD}
+N 3000 -110 3000 -60 {lab=VDD}
+N 2910 -60 3000 -60 {lab=VDD}
+N 2910 90 2910 120 {lab=VSS}
+N 2910 120 3000 120 {lab=VSS}
+N 3000 60 3000 120 {lab=VSS}
+N 2910 60 3000 60 {lab=VSS}
+N 3350 -30 3350 30 {lab=E0}
+N 3310 -60 3310 60 {lab=X0}
+N 3350 -110 3350 -90 {lab=VDD}
+N 3350 -110 3440 -110 {lab=VDD}
+N 3440 -110 3440 -60 {lab=VDD}
+N 3350 -60 3440 -60 {lab=VDD}
+N 3350 90 3350 120 {lab=VSS}
+N 3350 120 3440 120 {lab=VSS}
+N 3440 60 3440 120 {lab=VSS}
+N 3350 60 3440 60 {lab=VSS}
+N 2910 0 3090 0 {lab=X0}
+N 3050 -150 3050 0 {lab=X0}
+N 3050 -150 3310 -150 {lab=X0}
+N 3310 -150 3310 -60 {lab=X0}
+N 3350 0 3470 0 {lab=E0}
+N 3130 -60 3130 -30 {lab=VDD}
+N 3130 0 3210 0 {lab=VSS}
+N 3510 -250 3510 -30 {lab=OUT}
+N 3130 30 3130 160 {lab=C0}
+N 3130 160 3510 160 {lab=C0}
+N 3510 30 3510 200 {lab=C0}
+N 3510 260 3510 300 {lab=S0}
+N 3450 230 3470 230 {lab=NC}
+N 3450 330 3470 330 {lab=NB}
+N 3510 330 3610 330 {lab=VSS}
+N 3510 360 3510 400 {lab=U1}
+N 3450 430 3470 430 {lab=NB}
+N 3510 430 3610 430 {lab=VSS}
+N 3510 460 3510 500 {lab=U2}
+N 3450 530 3470 530 {lab=NB}
+N 3510 530 3610 530 {lab=VSS}
+N 3510 560 3510 600 {lab=U3}
+N 3450 630 3470 630 {lab=NB}
+N 3510 630 3610 630 {lab=VSS}
+N 3510 660 3510 720 {lab=VSS}
+N 3510 0 3610 0 {lab=VSS}
+N 3510 230 3610 230 {lab=VSS}
+N 3610 0 3610 720 {lab=VSS}
+N 3920 -250 3920 200 {lab=OUT}
+N 3920 260 3920 300 {lab=F}
+N 3920 360 3920 720 {lab=VSS}
+N 3860 230 3880 230 {lab=NC}
+N 3860 330 3880 330 {lab=NB}
+N 3920 230 4020 230 {lab=VSS}
+N 3920 330 4020 330 {lab=VSS}
+N 4020 230 4020 720 {lab=VSS}
+N 660 -250 4100 -250 {lab=OUT}
+N -300 720 4020 720 {lab=VSS}
+N -300 -110 60 -110 {lab=VDD}
+C {opin.sym} 4100 -250 0 0 {name=p1 lab=OUT}
+C {ipin.sym} -40 0 0 0 {name=p2 lab=D3}
+C {ipin.sym} 910 0 0 0 {name=p3 lab=D2}
+C {ipin.sym} 1860 0 0 0 {name=p4 lab=D1}
+C {ipin.sym} 2810 0 0 0 {name=p5 lab=D0}
+C {ipin.sym} -300 330 0 0 {name=p6 lab=NB}
+C {ipin.sym} -300 230 0 0 {name=p7 lab=NC}
+C {iopin.sym} -300 -110 2 0 {name=p8 lab=VDD}
+C {iopin.sym} -300 720 2 0 {name=p9 lab=VSS}
+C {sg13g2_pr/sg13_hv_pmos.sym} 40 -60 0 0 {name=M23 l=0.4u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 40 60 0 0 {name=M24 l=0.45u w=0.5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 150 120 2 0 {name=l1 lab=VSS}
+C {sg13g2_pr/sg13_hv_pmos.sym} 480 -60 0 0 {name=M25 l=0.4u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 480 60 0 0 {name=M26 l=0.45u w=0.5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 590 -110 2 0 {name=l2 lab=VDD}
+C {lab_pin.sym} 590 120 2 0 {name=l3 lab=VSS}
+C {lab_wire.sym} 230 0 0 0 {name=l4 lab=X3}
+C {lab_wire.sym} 610 0 0 0 {name=l5 lab=E3}
+C {sg13g2_pr/sg13_hv_nmos.sym} 260 0 0 0 {name=M6 l=0.45u w=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 640 0 0 0 {name=M5 l=0.45u w=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 280 -60 2 0 {name=l6 lab=VDD}
+C {lab_pin.sym} 360 0 2 0 {name=l7 lab=VSS}
+C {lab_wire.sym} 380 160 0 0 {name=l8 lab=C3}
+C {sg13g2_pr/sg13_hv_nmos.sym} 640 230 0 0 {name=M4 l=0.45u w=4u ng=2 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 640 330 0 0 {name=M3 l=1u w=4u ng=2 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_wire.sym} 660 280 0 0 {name=l9 lab=S3}
+C {sg13g2_pr/sg13_hv_pmos.sym} 990 -60 0 0 {name=M27 l=0.4u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 990 60 0 0 {name=M28 l=0.45u w=0.5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 1100 -110 2 0 {name=l10 lab=VDD}
+C {lab_pin.sym} 1100 120 2 0 {name=l11 lab=VSS}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1430 -60 0 0 {name=M29 l=0.4u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1430 60 0 0 {name=M30 l=0.45u w=0.5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 1540 -110 2 0 {name=l12 lab=VDD}
+C {lab_pin.sym} 1540 120 2 0 {name=l13 lab=VSS}
+C {lab_wire.sym} 1180 0 0 0 {name=l14 lab=X2}
+C {lab_wire.sym} 1560 0 0 0 {name=l15 lab=E2}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1210 0 0 0 {name=M10 l=0.45u w=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1590 0 0 0 {name=M9 l=0.45u w=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 1230 -60 2 0 {name=l16 lab=VDD}
+C {lab_pin.sym} 1310 0 2 0 {name=l17 lab=VSS}
+C {lab_wire.sym} 1330 160 0 0 {name=l18 lab=C2}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1590 230 0 0 {name=M8 l=0.45u w=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 1550 230 0 0 {name=l19 lab=NC}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1590 330 0 0 {name=M7 l=1u w=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 1550 330 0 0 {name=l20 lab=NB}
+C {lab_wire.sym} 1610 280 0 0 {name=l21 lab=S2}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1940 -60 0 0 {name=M31 l=0.4u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1940 60 0 0 {name=M32 l=0.45u w=0.5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 2050 -110 2 0 {name=l22 lab=VDD}
+C {lab_pin.sym} 2050 120 2 0 {name=l23 lab=VSS}
+C {sg13g2_pr/sg13_hv_pmos.sym} 2380 -60 0 0 {name=M33 l=0.4u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 2380 60 0 0 {name=M34 l=0.45u w=0.5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 2490 -110 2 0 {name=l24 lab=VDD}
+C {lab_pin.sym} 2490 120 2 0 {name=l25 lab=VSS}
+C {lab_wire.sym} 2130 0 0 0 {name=l26 lab=X1}
+C {lab_wire.sym} 2510 0 0 0 {name=l27 lab=E1}
+C {sg13g2_pr/sg13_hv_nmos.sym} 2160 0 0 0 {name=M15 l=0.45u w=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 2540 0 0 0 {name=M14 l=0.45u w=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 2180 -60 2 0 {name=l28 lab=VDD}
+C {lab_pin.sym} 2260 0 2 0 {name=l29 lab=VSS}
+C {lab_wire.sym} 2280 160 0 0 {name=l30 lab=C1}
+C {sg13g2_pr/sg13_hv_nmos.sym} 2540 230 0 0 {name=M13 l=0.45u w=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 2500 230 0 0 {name=l31 lab=NC}
+C {sg13g2_pr/sg13_hv_nmos.sym} 2540 330 0 0 {name=M11 l=1u w=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 2500 330 0 0 {name=l32 lab=NB}
+C {lab_wire.sym} 2560 380 0 0 {name=l33 lab=T1}
+C {sg13g2_pr/sg13_hv_nmos.sym} 2540 430 0 0 {name=M12 l=1u w=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 2500 430 0 0 {name=l34 lab=NB}
+C {lab_wire.sym} 2560 280 0 0 {name=l35 lab=S1}
+C {sg13g2_pr/sg13_hv_pmos.sym} 2890 -60 0 0 {name=M35 l=0.4u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 2890 60 0 0 {name=M36 l=0.45u w=0.5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 3000 -110 2 0 {name=l36 lab=VDD}
+C {lab_pin.sym} 3000 120 2 0 {name=l37 lab=VSS}
+C {sg13g2_pr/sg13_hv_pmos.sym} 3330 -60 0 0 {name=M37 l=0.4u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 3330 60 0 0 {name=M38 l=0.45u w=0.5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 3440 -110 2 0 {name=l38 lab=VDD}
+C {lab_pin.sym} 3440 120 2 0 {name=l39 lab=VSS}
+C {lab_wire.sym} 3080 0 0 0 {name=l40 lab=X0}
+C {lab_wire.sym} 3460 0 0 0 {name=l41 lab=E0}
+C {sg13g2_pr/sg13_hv_nmos.sym} 3110 0 0 0 {name=M22 l=0.45u w=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 3490 0 0 0 {name=M21 l=0.45u w=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 3130 -60 2 0 {name=l42 lab=VDD}
+C {lab_pin.sym} 3210 0 2 0 {name=l43 lab=VSS}
+C {lab_wire.sym} 3230 160 0 0 {name=l44 lab=C0}
+C {sg13g2_pr/sg13_hv_nmos.sym} 3490 230 0 0 {name=M20 l=0.45u w=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 3450 230 0 0 {name=l45 lab=NC}
+C {sg13g2_pr/sg13_hv_nmos.sym} 3490 330 0 0 {name=M16 l=1u w=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 3450 330 0 0 {name=l46 lab=NB}
+C {lab_wire.sym} 3510 380 0 0 {name=l47 lab=U1}
+C {sg13g2_pr/sg13_hv_nmos.sym} 3490 430 0 0 {name=M17 l=1u w=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 3450 430 0 0 {name=l48 lab=NB}
+C {lab_wire.sym} 3510 480 0 0 {name=l49 lab=U2}
+C {sg13g2_pr/sg13_hv_nmos.sym} 3490 530 0 0 {name=M18 l=1u w=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 3450 530 0 0 {name=l50 lab=NB}
+C {lab_wire.sym} 3510 580 0 0 {name=l51 lab=U3}
+C {sg13g2_pr/sg13_hv_nmos.sym} 3490 630 0 0 {name=M19 l=1u w=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 3450 630 0 0 {name=l52 lab=NB}
+C {lab_wire.sym} 3510 280 0 0 {name=l53 lab=S0}
+C {sg13g2_pr/sg13_hv_nmos.sym} 3900 230 0 0 {name=M2 l=0.45u w=36u ng=18 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 3900 330 0 0 {name=M1 l=1u w=36u ng=18 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_wire.sym} 3920 280 0 0 {name=l54 lab=F}
+C {lab_pin.sym} 3860 230 0 0 {name=l55 lab=NC}
+C {lab_pin.sym} 3860 330 0 0 {name=l56 lab=NB}
