@@ -109,20 +109,25 @@ N 1190 -220 1230 -220 {lab=stage2}
 N 1230 -220 1290 -220 {lab=stage2}
 C {sg13g2_pr/npn13G2.sym} 1310 -220 0 0 {name=Q1[3:0] model=npn13G2 spiceprefix=X Nx=1}
 C {sg13g2_pr/sg13_hv_nmos.sym} 1350 -320 2 0 {name=MC l=0.45u w=300u ng=30 m=1 model=sg13_hv_nmos spiceprefix=X}
-N 1330 -350 1330 -480 {lab=VDD}
+N 1330 -350 1330 -440 {lab=VDD}
+N 1330 -440 1330 -480 {lab=VDD}
 N 1330 -290 1330 -270 {lab=collector}
 C {lab_wire.sym} 1330 -270 0 0 {name=l16 lab=collector}
 N 1330 -270 1330 -250 {lab=collector}
 N 1330 -220 1410 -220 {lab=VSS}
 C {lab_pin.sym} 1410 -220 2 0 {name=l17 lab=VSS}
-N 1330 -320 1325 -320 {lab=VSS}
-N 1325 -320 1325 -315 {lab=VSS}
-N 1325 -315 1240 -315 {lab=VSS}
-C {lab_pin.sym} 1240 -315 0 0 {name=l18 lab=VSS}
+N 1330 -320 1330 -290 {lab=collector}
+C {sg13g2_pr/isolbox.sym} 1330 -440 3 0 {name=D1 model=isolbox spiceprefix=X l=20u w=40u}
+N 1270 -440 1270 -270 {lab=collector}
+N 1270 -270 1330 -270 {lab=collector}
+N 1390 -440 1420 -440 {lab=VSS}
+C {lab_pin.sym} 1420 -440 2 0 {name=l18 lab=VSS}
 T {four in parallel for
 low output impedance} 1350 -170 0 0 0.2 0.2 {}
-T {wide, keeps vce
-up at 3.0 V} 1380 -305 0 0 0.2 0.2 {}
+T {wide, in its own isolated
+p-well with the body on the
+collector, so no body effect
+keeps vce up at 3.0 V} 1380 -305 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 1510 -400 0 0 {name=MG l=0.5u w=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 1450 -400 0 0 {name=l19 lab=pbias}
 N 1450 -400 1490 -400 {lab=pbias}

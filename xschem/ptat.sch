@@ -32,13 +32,13 @@ pull-up when running} -270 10 0 0 0.2 0.2 {}
 T {weak, about one leg current,
 so the kick cannot overdrive
 the cascode gate} -90 -150 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 620 -400 0 1 {name=MP1 l=2u w=16u ng=2 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 620 -400 0 1 {name=MP1 l=2u w=64u ng=8 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {sg13g2_pr/sg13_hv_pmos.sym} 1080 -400 0 0 {name=MP2 l=2u w=16u ng=2 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {sg13g2_pr/sg13_hv_nmos.sym} 580 -200 0 0 {name=MC1 l=0.45u w=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 580 -200 0 0 {name=MC1 l=0.45u w=8u ng=4 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {sg13g2_pr/sg13_hv_nmos.sym} 1120 -200 0 1 {name=MC2 l=0.45u w=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {sg13g2_pr/npn13G2.sym} 620 -40 0 1 {name=Q1 model=npn13G2 spiceprefix=X Nx=1}
-C {sg13g2_pr/npn13G2.sym} 1080 -40 0 0 {name=Q2[7:0] model=npn13G2 spiceprefix=X Nx=1}
-C {sg13g2_pr/rsil.sym} 1100 90 0 0 {name=RP model=rsil spiceprefix=X w=1u l=322u b=0 m=1 body=VSS}
+C {sg13g2_pr/npn13G2.sym} 620 -40 0 1 {name=Q1[7:0] model=npn13G2 spiceprefix=X Nx=1}
+C {sg13g2_pr/npn13G2.sym} 1080 -40 0 0 {name=Q2[63:0] model=npn13G2 spiceprefix=X Nx=1}
+C {sg13g2_pr/rsil.sym} 1100 90 0 0 {name=RP model=rsil spiceprefix=X w=1u l=536.7u b=0 m=1 body=VSS}
 C {sg13g2_pr/sg13_hv_nmos.sym} 800 -200 0 0 {name=MF l=0.45u w=4u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {sg13g2_pr/rsil.sym} 700 90 0 0 {name=RA model=rsil spiceprefix=X w=0.5u l=1000u b=0 m=1 body=VSS}
 C {sg13g2_pr/cap_cmim.sym} 440 -150 0 0 {name=CX model=cap_cmim spiceprefix=X w=20u l=20u m=1}
@@ -137,7 +137,7 @@ C {sg13g2_pr/sg13_hv_pmos.sym} 1560 -400 0 0 {name=MP5 l=2u w=16u ng=2 m=1 model
 C {sg13g2_pr/sg13_hv_nmos.sym} 1560 -40 0 0 {name=MNCD l=1.8u w=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {sg13g2_pr/sg13_hv_pmos.sym} 1800 -400 0 0 {name=MP4 l=2u w=16u ng=2 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {sg13g2_pr/sg13_hv_nmos.sym} 1800 -200 0 0 {name=MNC0 l=0.45u w=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1840 -40 0 1 {name=MNB0 l=1u w=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1840 -40 0 1 {name=MNB0 l=1u w=7.4u ng=4 m=1 model=sg13_hv_nmos spiceprefix=X}
 N 1580 -400 1580 -430 {lab=VDD}
 N 1580 -430 1580 -480 {lab=VDD}
 C {lab_pin.sym} 1500 -400 0 0 {name=l23 lab=pb}
@@ -168,8 +168,9 @@ N 1980 -300 1980 -40 {lab=NB}
 N 1980 -40 1860 -40 {lab=NB}
 N 1980 -300 2040 -300 {lab=NB}
 C {opin.sym} 2040 -300 0 0 {name=p27 lab=NB}
-N 1820 -40 1820 -10 {lab=VSS}
-N 1820 -10 1820 200 {lab=VSS}
+N 1820 -40 1790 -40 {lab=VSS}
+C {lab_pin.sym} 1790 -40 0 0 {name=l90 lab=VSS}
+N 1820 170 1820 200 {lab=VSS}
 N 1820 -200 1825 -200 {lab=VSS}
 N 1825 -200 1825 -205 {lab=VSS}
 N 1825 -205 1910 -205 {lab=VSS}
@@ -306,18 +307,22 @@ N 2200 -520 2200 -480 {lab=VDD}
 N 2200 -580 2200 -600 {lab=VB}
 C {lab_pin.sym} 2200 -600 2 0 {name=l57 lab=VB}
 T {vb rides on vdd} 2250 -600 0 0 0.2 0.2 {}
-T {long l for mirror
-accuracy} 410 -358 0 0 0.2 0.2 {}
+T {four times mp2, so
+the ratio is 32} 410 -358 0 0 0.2 0.2 {}
 T {mirror diode on
 the ln8 side} 1110 -358 0 0 0.2 0.2 {}
-T {holds vce1 near vbe} 610 -158 0 0 0.2 0.2 {}
+T {four times mc2,
+holds vce1 near vbe} 610 -158 0 0 0.2 0.2 {}
 T {holds vce2 near vbe} 970 -158 0 0 0.2 0.2 {}
 T {base driver, its drain
 current also sets vb} 830 -158 0 0 0.2 0.2 {}
-T {unit side of the
-delta-vbe pair} 470 2 0 0 0.2 0.2 {}
-T {eight units for ln8} 900 -20 0 0 0.2 0.2 {}
-T {sets 25 uA at 27 C} 1115 140 0 0 0.2 0.2 {}
+T {eight units on the
+small side, each with
+10 % area mismatch} 470 2 0 0 0.2 0.2 {}
+T {64 units at a quarter
+of q1's current, ln 32} 900 -20 0 0 0.2 0.2 {}
+T {vt ln 32 over it
+sets 25 uA at 27 C} 1115 140 0 0 0.2 0.2 {}
 T {vbe over rsil gives the ctat
 part of the vb drop} 715 140 0 0 0.2 0.2 {}
 T {dominant pole of
@@ -337,8 +342,9 @@ T {long l puts nc about
 T {25 uA into the
 nb reference} 1830 -358 0 0 0.2 0.2 {}
 T {unit cascode} 1830 -158 0 0 0.2 0.2 {}
-T {unit sink, diode
-through its cascode} 1830 2 0 0 0.2 0.2 {}
+T {four series stages of
+four units, a quarter
+of the mismatch of one} 1830 2 0 0 0.2 0.2 {}
 T {vb drop resistor} 2215 -350 0 0 0.2 0.2 {}
 T {ptat part of the
 vb drop} 2210 -158 0 0 0.2 0.2 {}
@@ -385,3 +391,16 @@ N 2200 200 2460 200 {lab=VSS}
 N 2460 200 2580 200 {lab=VSS}
 N 2580 200 2760 200 {lab=VSS}
 N 2760 200 3060 200 {lab=VSS}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1840 20 0 1 {name=MNB1 l=1u w=7.4u ng=4 m=1 model=sg13_hv_nmos spiceprefix=X}
+N 1820 20 1790 20 {lab=VSS}
+C {lab_pin.sym} 1790 20 0 0 {name=l91 lab=VSS}
+N 1980 20 1860 20 {lab=NB}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1840 80 0 1 {name=MNB2 l=1u w=7.4u ng=4 m=1 model=sg13_hv_nmos spiceprefix=X}
+N 1820 80 1790 80 {lab=VSS}
+C {lab_pin.sym} 1790 80 0 0 {name=l92 lab=VSS}
+N 1980 80 1860 80 {lab=NB}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1840 140 0 1 {name=MNB3 l=1u w=7.4u ng=4 m=1 model=sg13_hv_nmos spiceprefix=X}
+N 1820 140 1790 140 {lab=VSS}
+C {lab_pin.sym} 1790 140 0 0 {name=l93 lab=VSS}
+N 1980 140 1860 140 {lab=NB}
+N 1980 -40 1980 140 {lab=NB}

@@ -357,10 +357,21 @@ C {lab_wire.sym} 3300 -330 0 0 {name=l57 lab=sum}
 C {sg13g2_pr/sg13_hv_pmos.sym} 3420 -420 0 1 {name=PS l=2u w=64u ng=8 m=1 model=sg13_hv_pmos spiceprefix=X}
 N 3400 -420 3400 -450 {lab=VDD}
 N 3400 -450 3400 -500 {lab=VDD}
-N 3400 -390 3400 -360 {lab=sum}
-N 3400 -360 3400 -330 {lab=sum}
-N 3400 -360 3480 -360 {lab=sum}
-N 3480 -360 3480 -420 {lab=sum}
+C {sg13g2_pr/sg13_hv_pmos.sym} 3420 -360 0 1 {name=PSC l=0.5u w=128u ng=8 m=1 model=sg13_hv_pmos spiceprefix=X}
+N 3400 -360 3370 -360 {lab=VDD}
+C {lab_pin.sym} 3370 -360 0 0 {name=l70 lab=VDD}
+N 3440 -360 3560 -360 {lab=pcas}
+C {lab_wire.sym} 3520 -360 0 0 {name=l78 lab=pcas}
+N 3480 -420 3480 -450 {lab=sum}
+C {lab_pin.sym} 3480 -450 3 0 {name=l71 lab=sum}
+C {sg13g2_pr/sg13_hv_pmos.sym} 3580 -360 0 0 {name=PCC l=0.5u w=32u ng=2 m=1 model=sg13_hv_pmos spiceprefix=X}
+N 3600 -360 3630 -360 {lab=VDD}
+C {lab_pin.sym} 3630 -360 2 0 {name=l72 lab=VDD}
+C {sg13g2_pr/sg13_hv_pmos.sym} 3840 -360 0 0 {name=POC l=0.5u w=499.2u ng=32 m=1 model=sg13_hv_pmos spiceprefix=X}
+N 3860 -360 3890 -360 {lab=VDD}
+C {lab_pin.sym} 3890 -360 2 0 {name=l73 lab=VDD}
+N 3820 -360 3780 -360 {lab=pcas}
+C {lab_pin.sym} 3780 -360 0 0 {name=l74 lab=pcas}
 C {sg13g2_pr/sg13_hv_pmos.sym} 3580 -420 0 0 {name=PC l=2u w=16u ng=2 m=1 model=sg13_hv_pmos spiceprefix=X}
 N 3440 -420 3480 -420 {lab=sum}
 N 3480 -420 3560 -420 {lab=sum}
@@ -368,8 +379,8 @@ N 3600 -420 3600 -450 {lab=VDD}
 N 3600 -450 3600 -500 {lab=VDD}
 T {sum diode, 100 uA at code 16} 3220 -490 0 0 0.2 0.2 {}
 T {25 uA into the sc diode} 3620 -490 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 3580 110 0 0 {name=SCD l=1.8u w=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-N 3600 -390 3600 -300 {lab=SC}
+C {sg13g2_pr/sg13_hv_nmos.sym} 3580 110 0 0 {name=SCD l=2u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+N 3600 -330 3600 -300 {lab=SC}
 N 3600 -300 3600 -20 {lab=SC}
 N 3600 -20 3600 30 {lab=SC}
 N 3600 30 3600 80 {lab=SC}
@@ -382,17 +393,17 @@ N 3600 -300 3680 -300 {lab=SC}
 C {opin.sym} 3680 -300 0 0 {name=p58 lab=SC}
 T {same diode as
 the ptat nc leg} 3620 155 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 3840 -420 0 0 {name=PO l=2u w=124.8u ng=16 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 3840 -420 0 0 {name=PO l=2u w=249.6u ng=32 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 3780 -420 0 0 {name=l59 lab=sum}
 N 3780 -420 3820 -420 {lab=sum}
 N 3860 -420 3860 -450 {lab=VDD}
 N 3860 -450 3860 -500 {lab=VDD}
-T {1.95 of the sum into the sb reference,
+T {3.9 of the sum into the sb reference,
 which puts the tt slope at 20 mV/dB} 3880 -490 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 3840 -20 0 0 {name=SBC l=0.45u w=16u ng=8 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {sg13g2_pr/sg13_hv_nmos.sym} 3880 110 0 1 {name=SBB l=1u w=16u ng=8 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 3840 -20 0 0 {name=SBC l=0.45u w=32u ng=16 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 3880 110 0 1 {name=SBB l=1u w=32u ng=16 m=1 model=sg13_hv_nmos spiceprefix=X}
 N 3600 -20 3820 -20 {lab=SC}
-N 3860 -390 3860 -300 {lab=SB}
+N 3860 -330 3860 -300 {lab=SB}
 N 3860 -300 3860 -50 {lab=SB}
 N 3860 10 3860 60 {lab=sbs}
 C {lab_wire.sym} 3860 60 0 0 {name=l60 lab=sbs}
@@ -410,11 +421,11 @@ N 4040 110 3900 110 {lab=SB}
 N 4040 -300 4100 -300 {lab=SB}
 C {opin.sym} 4100 -300 0 0 {name=p62 lab=SB}
 T {cascode of the
-eight units} 3870 22 0 0 0.2 0.2 {}
-T {eight units, diode through
+16 units} 3870 22 0 0 0.2 0.2 {}
+T {16 units, diode through
 its cascode, so its mismatch
 to the rectifier tails
-stays near 1.5 %} 3870 152 0 0 0.2 0.2 {}
+stays near 1 %} 3870 152 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 4120 90 0 1 {name=CSB model=cap_cmim spiceprefix=X w=30u l=30u m=1}
 N 4040 0 4120 0 {lab=SB}
 N 4120 0 4120 60 {lab=SB}
@@ -447,4 +458,29 @@ N 2920 220 3200 220 {lab=VSS}
 N 3200 220 3600 220 {lab=VSS}
 N 3600 220 3860 220 {lab=VSS}
 N 3860 220 4120 220 {lab=VSS}
-N 4120 220 4560 220 {lab=VSS}
+N 4120 220 4300 220 {lab=VSS}
+N 4300 220 4560 220 {lab=VSS}
+N 3860 -500 4300 -500 {lab=VDD}
+C {sg13g2_pr/sg13_hv_pmos.sym} 4280 -420 0 0 {name=PB l=4u w=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+N 4300 -450 4300 -500 {lab=VDD}
+N 4300 -420 4300 -450 {lab=VDD}
+N 4260 -420 4240 -420 {lab=pcas}
+N 4240 -420 4240 -370 {lab=pcas}
+N 4240 -370 4300 -370 {lab=pcas}
+N 4300 -390 4300 -370 {lab=pcas}
+N 4300 -370 4300 -230 {lab=pcas}
+C {lab_wire.sym} 4300 -300 0 0 {name=l75 lab=pcas}
+C {sg13g2_pr/sg13_hv_nmos.sym} 4280 -200 0 0 {name=PBN l=8u w=20u ng=10 m=1 model=sg13_hv_nmos spiceprefix=X}
+N 4260 -200 4220 -200 {lab=ZB}
+C {lab_pin.sym} 4220 -200 0 0 {name=l76 lab=ZB}
+N 4300 -200 4330 -200 {lab=VSS}
+C {lab_pin.sym} 4330 -200 2 0 {name=l77 lab=VSS}
+N 4300 -170 4300 220 {lab=VSS}
+T {weak diode, pcas about
+1.8 V under vdd} 4330 -460 0 0 0.2 0.2 {}
+T {ten units, 10 uA
+from the zb line} 4330 -160 0 0 0.2 0.2 {}
+T {cascodes at twice the w of
+their mirror devices, so
+every mirror leg sees the
+same vsd at any supply} 3640 -600 0 0 0.2 0.2 {}

@@ -99,18 +99,18 @@ N 1360 60 1360 90 {lab=VSS}
 N 1360 90 1360 220 {lab=VSS}
 N 1360 -100 1420 -100 {lab=ZC}
 C {opin.sym} 1420 -100 0 0 {name=p14 lab=ZC}
-C {sg13g2_pr/sg13_hv_pmos.sym} 1580 -220 0 0 {name=MPZ2 l=1u w=10u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1580 -220 0 0 {name=MPZ2 l=1u w=40u ng=4 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 1520 -220 0 0 {name=l15 lab=gate}
 N 1520 -220 1560 -220 {lab=gate}
 N 1600 -220 1600 -250 {lab=VDD}
 N 1600 -250 1600 -300 {lab=VDD}
-T {one eighth of the
-pass current, 25 uA} 1620 -180 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1580 -60 0 0 {name=MZC l=0.45u w=12.5u ng=25 m=1 model=sg13_hv_nmos spiceprefix=X}
+T {half the pass current,
+100 uA, wide for matching} 1620 -180 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1580 -60 0 0 {name=MZC l=0.45u w=50u ng=100 m=1 model=sg13_hv_nmos spiceprefix=X}
 N 1360 -60 1560 -60 {lab=ZC}
-T {25 dac lsb cascodes} 1620 -18 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1620 60 0 1 {name=MZB l=8u w=50u ng=25 m=1 model=sg13_hv_nmos spiceprefix=X}
-T {25 dac lsb sinks of 1 uA,
+T {100 dac lsb cascodes} 1620 -18 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1620 60 0 1 {name=MZB l=8u w=200u ng=100 m=1 model=sg13_hv_nmos spiceprefix=X}
+T {100 dac lsb sinks of 1 uA,
 l of 8 um for matching} 1660 100 0 0 0.2 0.2 {}
 N 1600 -190 1600 -140 {lab=ZB}
 N 1600 -140 1600 -90 {lab=ZB}
