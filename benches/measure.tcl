@@ -59,8 +59,8 @@ proc measure::fit {xs ys} {
     return [list $b $a]
 }
 
-# error in dB of each output against the line fitted to the reference sweep
-proc measure::law_error {pins outs ref_pins ref_outs} {
+# distance of each output from the line fitted to the reference sweep, in output units
+proc measure::offsets {pins outs ref_pins ref_outs} {
     if {[llength $pins] != [llength $outs]} {
         error "levels and outputs differ in number"
     }
@@ -68,11 +68,40 @@ proc measure::law_error {pins outs ref_pins ref_outs} {
     if {$slope <= 0} {
         error "the reference sweep does not rise (slope $slope)"
     }
-    set errors {}
+    set result {}
     foreach p $pins v $outs {
-        lappend errors [expr {($v - ($intercept + $slope * $p)) / $slope}]
+        lappend result [expr {$v - ($intercept + $slope * $p)}]
+    }
+    return $result
+}
+
+# error in dB of each output against the line fitted to the reference sweep
+proc measure::law_error {pins outs ref_pins ref_outs} {
+    set slope [lindex [fit $ref_pins $ref_outs] 0]
+    set errors {}
+    foreach offset [offsets $pins $outs $ref_pins $ref_outs] {
+        lappend errors [expr {$offset / $slope}]
     }
     return $errors
+}
+
+proc measure::mean_of {values} {
+    if {[llength $values] == 0} {
+        error "no values to average"
+    }
+    set sum 0.0
+    foreach value $values {
+        set sum [expr {$sum + $value}]
+    }
+    return [expr {$sum / [llength $values]}]
+}
+
+# change of a coefficient that adds k (T - T0) to the output and makes the errors at two temperatures equal
+proc measure::coefficient_change {cold_temp cold_error hot_temp hot_error} {
+    if {$hot_temp <= $cold_temp} {
+        error "the hot temperature $hot_temp is not above the cold one $cold_temp"
+    }
+    expr {($cold_error - $hot_error) / double($hot_temp - $cold_temp)}
 }
 
 # rise between neighbouring levels
@@ -208,4 +237,133 @@ proc measure::instance_nodes {text name} {
         }
     }
     error "instance $name is not in the netlist"
+}
+
+# columns of a wrdata file, as {times values1 values2 ...}; every vector comes with its own copy of the scale
+proc measure::waveform {text} {
+    set width 0
+    set rows 0
+    foreach line [split $text \n] {
+        set words [regexp -all -inline {\S+} $line]
+        if {[llength $words] == 0} {
+            continue
+        }
+        if {$width == 0} {
+            set width [llength $words]
+            if {$width % 2} {
+                error "a waveform row holds time and value pairs, not $width values"
+            }
+            for {set i 0} {$i < $width} {incr i} {
+                set column($i) {}
+            }
+        } elseif {[llength $words] != $width} {
+            error "waveform row [expr {$rows + 1}] has [llength $words] values, not $width"
+        }
+        set i 0
+        foreach word $words {
+            if {![number $word]} {
+                error "not a number in waveform row [expr {$rows + 1}]: $word"
+            }
+            lappend column($i) $word
+            incr i
+        }
+        incr rows
+    }
+    if {$rows < 2} {
+        error "a waveform needs two or more rows"
+    }
+    set result [list $column(0)]
+    for {set i 1} {$i < $width} {incr i 2} {
+        lappend result $column($i)
+    }
+    return $result
+}
+
+# sample spacing of a uniform time grid
+proc measure::spacing {times} {
+    set step [expr {([lindex $times end] - [lindex $times 0]) / ([llength $times] - 1)}]
+    if {$step <= 0} {
+        error "the time grid does not rise"
+    }
+    foreach t [lrange $times 0 end-1] u [lrange $times 1 end] {
+        if {abs($u - $t - $step) > 0.01 * $step} {
+            error "the time grid is not uniform near $t"
+        }
+    }
+    return $step
+}
+
+# mean of the samples from t1 to t2
+proc measure::mean {times values t1 t2} {
+    if {[llength $times] != [llength $values]} {
+        error "times and values differ in number"
+    }
+    set picked {}
+    foreach t $times v $values {
+        if {$t >= $t1 && $t <= $t2} {
+            lappend picked $v
+        }
+    }
+    if {[llength $picked] == 0} {
+        error "no samples from $t1 to $t2"
+    }
+    mean_of $picked
+}
+
+# times where a stimulus crosses halfway between its lowest and highest level
+proc measure::edges {times levels} {
+    set low [tcl::mathfunc::min {*}$levels]
+    set high [tcl::mathfunc::max {*}$levels]
+    if {$high <= $low} {
+        error "the stimulus never changes level"
+    }
+    set middle [expr {($low + $high) / 2.0}]
+    set result {}
+    set t0 [lindex $times 0]
+    set v0 [lindex $levels 0]
+    foreach t [lrange $times 1 end] v [lrange $levels 1 end] {
+        if {($v0 - $middle) * ($v - $middle) < 0 || ($v == $middle && $v0 != $middle)} {
+            lappend result [expr {$t0 + ($middle - $v0) * ($t - $t0) / ($v - $v0)}]
+        }
+        set t0 $t
+        set v0 $v
+    }
+    return $result
+}
+
+# largest distance from a settled value of the mean over one period, for every period that lies from t1 to t2
+proc measure::deviation {times values period t1 t2 settled} {
+    if {[llength $times] != [llength $values]} {
+        error "times and values differ in number"
+    }
+    set step [spacing $times]
+    set count [expr {round($period / $step)}]
+    if {$count < 1} {
+        error "the period is shorter than the sample spacing"
+    }
+    set first -1
+    set last -1
+    set i 0
+    foreach t $times {
+        if {$t >= $t1 && $first < 0} {
+            set first $i
+        }
+        if {$t <= $t2} {
+            set last $i
+        }
+        incr i
+    }
+    if {$first < 0 || $last - $first + 1 < $count} {
+        error "no whole period from $t1 to $t2"
+    }
+    set sum 0.0
+    for {set i $first} {$i < $first + $count} {incr i} {
+        set sum [expr {$sum + [lindex $values $i]}]
+    }
+    set worst [expr {abs($sum / $count - $settled)}]
+    for {set i [expr {$first + $count}]} {$i <= $last} {incr i} {
+        set sum [expr {$sum + [lindex $values $i] - [lindex $values [expr {$i - $count}]]}]
+        set worst [expr {max($worst, abs($sum / $count - $settled))}]
+    }
+    return $worst
 }

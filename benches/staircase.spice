@@ -1,6 +1,12 @@
 * 50 ohm source, ac-coupled off chip, level in dBm of available power
-vpin pin 0 pwl(0 -45 15n -45 15.1n -40 25n -40 25.1n -35 35n -35 35.1n -30 45n -30
-+ 45.1n -25 55n -25 55.1n -20 65n -20 65.1n -15 75n -15 75.1n -10 85n -10)
+* the first level is held lead ns longer, because the output creeps for tens of ns after the input first comes on
+.param hold=10n lead=20n
+.csparam hold={hold}
+.csparam lead={lead}
+vpin pin 0 pwl(0 -45 {lead+hold} -45 {lead+hold+0.1n} -40 {lead+2*hold} -40 {lead+2*hold+0.1n} -35
++ {lead+3*hold} -35 {lead+3*hold+0.1n} -30 {lead+4*hold} -30 {lead+4*hold+0.1n} -25 {lead+5*hold} -25
++ {lead+5*hold+0.1n} -20 {lead+6*hold} -20 {lead+6*hold+0.1n} -15 {lead+7*hold} -15
++ {lead+7*hold+0.1n} -10 {lead+8*hold} -10)
 brf src 0 v = 0.632456 * pow(10, v(pin) / 20) * sin(6.2831853 * {frf} * time)
 rsrc src rfac 50
 cac rfac rfin 100p

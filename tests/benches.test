@@ -4,17 +4,62 @@ namespace import tcltest::*
 set here [file dirname [file normalize [info script]]]
 set root [file dirname $here]
 
-# runs a post script on a case log laid down as run.log in a fresh folder
-proc post {script case} {
-    global here root env
+# runs a post script in a fresh folder holding the given files, as {name text ...}
+proc post_on {script files} {
+    global root env
     set folder [makeDirectory post-[clock microseconds]]
-    file copy -force [file join $here cases $case] [file join $folder run.log]
+    foreach {name text} $files {
+        set handle [open [file join $folder $name] w]
+        puts -nonewline $handle $text
+        close $handle
+    }
     set env(SIGNOFF_DIR) $folder
     try {
         return [exec tclsh [file join $root benches $script] 2>@1]
     } finally {
         file delete -force $folder
     }
+}
+
+# runs a post script on a case log laid down as run.log
+proc post {script case} {
+    global here
+    set handle [open [file join $here cases $case]]
+    set text [read $handle]
+    close $handle
+    post_on $script [list run.log $text]
+}
+
+# wrdata rows of a -40 to -10 dBm step at 20 ns and back at 50 ns, 50 ps apart, with bumps on the output as
+# {from to volts}; the output is 0.6 V low and 1.2 V high
+proc step_wave {bumps {rows 1601}} {
+    set text ""
+    for {set i 0} {$i < $rows} {incr i} {
+        set t [expr {$i * 50e-12}]
+        if {$t < 20e-9 || $t >= 50.1e-9} {
+            set v 0.6
+        } else {
+            set v 1.2
+        }
+        if {$t < 20e-9} {
+            set p -40.0
+        } elseif {$t < 20.1e-9} {
+            set p [expr {-40.0 + 30.0 * ($t - 20e-9) / 0.1e-9}]
+        } elseif {$t < 50e-9} {
+            set p -10.0
+        } elseif {$t < 50.1e-9} {
+            set p [expr {-10.0 - 30.0 * ($t - 50e-9) / 0.1e-9}]
+        } else {
+            set p -40.0
+        }
+        foreach {from to size} $bumps {
+            if {$t >= $from && $t < $to} {
+                set v [expr {$v + $size}]
+            }
+        }
+        append text [format " %.6e %.9e %.6e %.6e\n" $t $v $t $p]
+    }
+    return $text
 }
 
 test law-post "half a dB low everywhere and half a dB high at the top level" -body {
@@ -36,5 +81,62 @@ test slope-post "20 mV/dB less 10 mV, with the last step 20 mV larger" -body {
 test slope-post-missing "a log with no output levels fails" -body {
     post slope.tcl figures.log
 } -returnCodes error -match glob -result "*expected 8 levels*"
+
+test step-post "a 6 mV bump after the rise and a 4 mV dip after the fall read 0.3 and 0.2 dB" -body {
+    post_on step.tcl [list step.txt [step_wave {22e-9 28e-9 0.05 32e-9 36e-9 0.006 62e-9 65e-9 -0.004}]]
+} -result "settle_db = 0.300\nsettle_db = 0.200"
+
+test step-post-early "a bump within 10 ns of the step is left out" -body {
+    post_on step.tcl [list step.txt [step_wave {52e-9 58e-9 -0.1}]]
+} -result "settle_db = 0.000\nsettle_db = 0.000"
+
+test step-post-missing "a run that wrote no waveform fails" -body {
+    post_on step.tcl {}
+} -returnCodes error -match glob -result "*step.txt*"
+
+test step-post-garbled "a garbled waveform row fails" -body {
+    post_on step.tcl [list step.txt "[step_wave {}] 8.0e-08 nan 8.0e-08 -40\n"]
+} -returnCodes error -match glob -result "*not a number*"
+
+test step-post-cut "a run cut before the fall fails" -body {
+    post_on step.tcl [list step.txt [step_wave {} 900]]
+} -returnCodes error -match glob -result "*expected a rise and a fall*"
+
+set intercept_result [join {
+    "cold_error_mv = 6.00" "hot_error_mv = -4.00" "balance_db = -0.250" "present_mv_per_k = 0.3100"
+    "change_mv_per_k = 0.0606" "coefficient_mv_per_k = 0.3706"} \n]
+
+test intercept-post "cold 6 mV high and hot 4 mV low on average against a 20 mV/dB line, 0.31 mV/K drawn" -body {
+    post intercept.tcl intercept_run.log
+} -result $intercept_result
+
+test intercept-post-order "the ends are found by temperature, whatever the order of the runs" -body {
+    post intercept.tcl intercept_swapped.log
+} -result $intercept_result
+
+test intercept-post-short "a hot run with a level missing fails" -body {
+    post intercept.tcl intercept_short.log
+} -returnCodes error -match glob -result "*expected three runs*"
+
+test intercept-post-garbled "a garbled temperature fails" -body {
+    set handle [open [file join $here cases intercept_run.log]]
+    set text [string map {"temp_c = 125" "temp_c = 1.2.5"} [read $handle]]
+    close $handle
+    post_on intercept.tcl [list run.log $text]
+} -returnCodes error -match glob -result "*temp_c is not a number*"
+
+test intercept-post-no-intercept "a run that printed no intercept voltage fails" -body {
+    set handle [open [file join $here cases intercept_run.log]]
+    set text [string map {"intercept_v = 0.12348\n" ""} [read $handle]]
+    close $handle
+    post_on intercept.tcl [list run.log $text]
+} -returnCodes error -match glob -result "*2 intercepts*"
+
+test intercept-post-no-reference "runs with none at 27 C fail" -body {
+    set handle [open [file join $here cases intercept_run.log]]
+    set text [string map {"temp_c = 27" "temp_c = 60"} [read $handle]]
+    close $handle
+    post_on intercept.tcl [list run.log $text]
+} -returnCodes error -match glob -result "*below, at and above 27 C*"
 
 cleanupTests
