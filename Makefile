@@ -6,7 +6,7 @@ export PDK := ihp-sg13g2
 # xschem needs a writable .xschem under HOME, and fails now and then when many start at once
 XSCHEM := HOME=$(CURDIR)/build/home xschem -n -s -q -x --rcfile xschemrc --tcl 'set top_is_subckt 1; set undo_type memory'
 
-.PHONY: all netlists sweep test signoff plots clean
+.PHONY: all netlists layout sweep test signoff plots clean
 
 all: netlists
 
@@ -16,6 +16,19 @@ build/xschem/%.spice: xschem/%.sch xschem/%.sym xschem/xschemrc
 	@mkdir -p build/xschem build/home/.xschem
 	cd xschem && $(XSCHEM) -o ../build/xschem $*.sch > /dev/null
 	@grep -q '^\.subckt $* ' $@ || (echo "no subcircuit in $@"; rm -f $@; exit 1)
+
+# the drawn core, and the schematic that lvs compares it with (core.spice and its leaves in one file)
+layout: build/layout/core.gds build/layout/core.spice
+
+build/layout/core.gds: layout/core.tcl layout/pcell.py
+	@mkdir -p build/layout
+	rm -f $@
+	cd build/layout && magic -dnull -noconsole -rcfile $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc ../../layout/core.tcl > magic.log 2>&1
+	@test -s $@ || (tail -20 build/layout/magic.log; exit 1)
+
+build/layout/core.spice: spice/core.spice build/xschem/term.spice build/xschem/limiter.spice build/xschem/rectifier.spice
+	@mkdir -p build/layout
+	cat $^ > $@
 
 sweep: netlists
 	signoff sim signoff/moult.toml slope --corner tt --samples 0

@@ -28,7 +28,15 @@ xsum sumin spare repin sum nb nc VDD VSS summer
 xfilt sum fin VOUT VSS filter
 xfol fin VOUT VOUT nb nc VDD VSS follower
 
-* wire loads between the core and the output blocks
+* wire loads outside the drawn core, from the pad and the bias and output blocks to its edge
+xwrf RFIN VSS cparasitic C=20f
+xwsumin sumin VSS cparasitic C=20f
+xwspare spare VSS cparasitic C=20f
+xwnb nb VSS cparasitic C=20f
+xwnc nc VSS cparasitic C=20f
+xwsb sb VSS cparasitic C=20f
+xwsc sc VSS cparasitic C=20f
+xwvb vb VSS cparasitic C=20f
 xwsum sum VSS cparasitic C=20f
 xwvf vf VSS cparasitic C=30f
 xwvz vz VSS cparasitic C=10f

@@ -133,8 +133,8 @@ N 1340 -200 1345 -200 {lab=VSS}
 N 1345 -200 1345 -205 {lab=VSS}
 N 1345 -205 1430 -205 {lab=VSS}
 C {lab_pin.sym} 1430 -205 2 0 {name=l22 lab=VSS}
-C {sg13g2_pr/sg13_hv_pmos.sym} 1560 -400 0 0 {name=MP5 l=2u w=16u ng=2 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1560 -40 0 0 {name=MNCD l=1.8u w=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1560 -400 0 0 {name=MP5 l=2u w=64u ng=8 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1560 -40 0 0 {name=MNCD l=1.8u w=4u ng=4 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {sg13g2_pr/sg13_hv_pmos.sym} 1800 -400 0 0 {name=MP4 l=2u w=16u ng=2 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {sg13g2_pr/sg13_hv_nmos.sym} 1800 -200 0 0 {name=MNC0 l=0.45u w=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {sg13g2_pr/sg13_hv_nmos.sym} 1840 -40 0 1 {name=MNB0 l=1u w=7.4u ng=4 m=1 model=sg13_hv_nmos spiceprefix=X}
@@ -284,13 +284,13 @@ C {lab_pin.sym} 2680 -40 0 0 {name=l52 lab=NB}
 N 2680 -40 2720 -40 {lab=NB}
 C {lab_pin.sym} 2980 -40 0 0 {name=l53 lab=NB}
 N 2980 -40 3020 -40 {lab=NB}
-C {sg13g2_pr/cap_cmim.sym} 1700 280 2 1 {name=CNC model=cap_cmim spiceprefix=X w=30u l=30u m=1}
+C {sg13g2_pr/cap_cmim.sym} 1700 280 2 1 {name=CNC model=cap_cmim spiceprefix=X w=40u l=40u m=1}
 N 1700 250 1700 200 {lab=VSS}
 N 1700 310 1700 330 {lab=NC}
 C {lab_pin.sym} 1700 330 0 0 {name=l54 lab=NC}
 T {quiets the cascode
 gate line} 1715 322 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 2140 280 2 1 {name=CNB model=cap_cmim spiceprefix=X w=30u l=30u m=1}
+C {sg13g2_pr/cap_cmim.sym} 2140 280 2 1 {name=CNB model=cap_cmim spiceprefix=X w=40u l=40u m=1}
 N 2140 250 2140 200 {lab=VSS}
 N 2140 310 2140 330 {lab=NB}
 C {lab_pin.sym} 2140 330 0 0 {name=l55 lab=NB}
@@ -335,10 +335,14 @@ under vbe and cannot
 rise far in a start-up} 1350 -158 0 0 0.2 0.2 {}
 T {one vbe under the
 cascode gate} 1350 2 0 0 0.2 0.2 {}
-T {25 uA into the
-nc diode} 1590 -358 0 0 0.2 0.2 {}
-T {long l puts nc about
-0.3 V over the unit's need} 1590 2 0 0 0.2 0.2 {}
+T {100 uA into the nc
+diode, so the line
+recovers in tens of ns} 1590 -358 0 0 0.2 0.2 {}
+T {narrow and long, so nc
+sits 0.4 V over a unit's
+vgs and the nb devices
+under the cascodes stay
+saturated} 1590 2 0 0 0.2 0.2 {}
 T {25 uA into the
 nb reference} 1830 -358 0 0 0.2 0.2 {}
 T {unit cascode} 1830 -158 0 0 0.2 0.2 {}

@@ -367,7 +367,7 @@ C {lab_pin.sym} 3480 -450 3 0 {name=l71 lab=sum}
 C {sg13g2_pr/sg13_hv_pmos.sym} 3580 -360 0 0 {name=PCC l=0.5u w=32u ng=2 m=1 model=sg13_hv_pmos spiceprefix=X}
 N 3600 -360 3630 -360 {lab=VDD}
 C {lab_pin.sym} 3630 -360 2 0 {name=l72 lab=VDD}
-C {sg13g2_pr/sg13_hv_pmos.sym} 3840 -360 0 0 {name=POC l=0.5u w=499.2u ng=32 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 3840 -360 0 0 {name=POC l=0.5u w=518.4u ng=32 m=1 model=sg13_hv_pmos spiceprefix=X}
 N 3860 -360 3890 -360 {lab=VDD}
 C {lab_pin.sym} 3890 -360 2 0 {name=l73 lab=VDD}
 N 3820 -360 3780 -360 {lab=pcas}
@@ -393,13 +393,14 @@ N 3600 -300 3680 -300 {lab=SC}
 C {opin.sym} 3680 -300 0 0 {name=p58 lab=SC}
 T {same diode as
 the ptat nc leg} 3620 155 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 3840 -420 0 0 {name=PO l=2u w=249.6u ng=32 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 3840 -420 0 0 {name=PO l=2u w=259.2u ng=32 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 3780 -420 0 0 {name=l59 lab=sum}
 N 3780 -420 3820 -420 {lab=sum}
 N 3860 -420 3860 -450 {lab=VDD}
 N 3860 -450 3860 -500 {lab=VDD}
-T {3.9 of the sum into the sb reference,
-which puts the tt slope at 20 mV/dB} 3880 -490 0 0 0.2 0.2 {}
+T {4.05 of the sum into the sb reference,
+which centres the slope over mismatch at
+20 mV/dB on the extracted core} 3880 -490 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 3840 -20 0 0 {name=SBC l=0.45u w=32u ng=16 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {sg13g2_pr/sg13_hv_nmos.sym} 3880 110 0 1 {name=SBB l=1u w=32u ng=16 m=1 model=sg13_hv_nmos spiceprefix=X}
 N 3600 -20 3820 -20 {lab=SC}
