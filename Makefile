@@ -6,7 +6,7 @@ export PDK := ihp-sg13g2
 # xschem needs a writable .xschem under HOME, and fails now and then when many start at once
 XSCHEM := HOME=$(CURDIR)/build/home xschem -n -s -q -x --rcfile xschemrc --tcl 'set top_is_subckt 1; set undo_type memory'
 
-.PHONY: all netlists layout sweep test signoff plots clean
+.PHONY: all netlists layout sweep test signoff schematic-figures plots clean
 
 all: netlists
 
@@ -18,7 +18,7 @@ build/xschem/%.spice: xschem/%.sch xschem/%.sym xschem/xschemrc
 	@grep -q '^\.subckt $* ' $@ || (echo "no subcircuit in $@"; rm -f $@; exit 1)
 
 # the drawn core, and the schematic that lvs compares it with (core.spice and its leaves in one file)
-layout: build/layout/core.gds build/layout/core.spice
+layout: build/layout/core.gds build/layout/core.spice build/layout/core.pex.spice
 
 build/layout/core.gds: layout/core.tcl layout/pcell.py
 	@mkdir -p build/layout
@@ -30,6 +30,11 @@ build/layout/core.spice: spice/core.spice build/xschem/term.spice build/xschem/l
 	@mkdir -p build/layout
 	cat $^ > $@
 
+# magic's extraction, each transistor's fingers joined into one device as the schematic draws it
+build/layout/core.pex.spice: build/layout/core.gds build/layout/core.spice layout/reduce.tcl
+	signoff extract signoff/core.toml core
+	tclsh layout/reduce.tcl build/extracted/core.spice $@
+
 sweep: netlists
 	signoff sim signoff/moult.toml slope --corner tt --samples 0
 	tclsh benches/transfer.tcl build/signoff/moult.sim.slope/spec/slope/tt/run.log
@@ -40,10 +45,30 @@ test:
 signoff: netlists
 	signoff run signoff/moult.toml
 
-# the committed plots, from the last whole sign-off run
-plots:
+# the rows on the extracted core, run again on the schematic for the README's second table
+schematic-figures: netlists layout
+	signoff sim signoff/moult.toml law step ripple s11 --schematic --samples 0 --out build/signoff/schematic
+
+# the committed plots, from the last whole sign-off run, and the drawn core
+plots: layout
 	tclsh doc/plotdata.tcl build/signoff/moult/spec build/plots
 	gnuplot doc/plots.gp
+	$(PYTHON_EXE) doc/layout.py build/layout/core.gds doc/core.png $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout/tech/sg13g2.lyp
+
+# crossed corners outside sign-off, two runs at a time and the longest first
+.PHONY: crossed
+crossed: netlists
+	@mkdir -p build/crossed
+	( echo "slope-ss_cold_low_bcs ss_cold_low_bcs slope"; \
+	  for corner in ss_cold_low_bcs sf_cold_low fs_cold_low ff_hot_low_bcs; do echo "startup_slow-$$corner $$corner startup_slow"; done; \
+	  echo "vce-ff_cold_high_wcs ff_cold_high_wcs vce"; \
+	  echo "slope-ff_hot_low_wcs ff_hot_low_wcs slope"; \
+	  echo "slope-ff_hot_high_wcs ff_hot_high_wcs slope"; \
+	  for corner in ss_cold_low_bcs ff_cold_high_wcs sf_cold_low fs_cold_low ff_hot_low_bcs ff_hot_low_wcs ss_hot_low_bcs ff_hot_high_wcs sf_hot_low fs_hot_low sf_typical fs_typical; do \
+	    echo "$$corner $$corner limiter startup loops supply s11"; \
+	  done ) \
+	| xargs -P 2 -L 1 sh -c 'out=build/crossed/$$0 corner=$$1; shift; /usr/bin/time -f "cpu_s = %U + %S" -o $$out.time signoff sim crossed/crossed.toml "$$@" --corner $$corner -j 2 --out $$out > $$out.log 2>&1 || { status=$$?; echo "$$out: exit status $$status"; exit $$status; }'; \
+	status=$$?; grep -H '^row ' build/crossed/*.log | grep -v ' met on '; exit $$status
 
 clean:
 	rm -rf build

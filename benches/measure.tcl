@@ -221,7 +221,7 @@ proc measure::npn_walk {cells path cell nodes pairs_name} {
             lappend pairs [list $path.$instance [lindex $local 0] [lindex $local 2]]
         } elseif {[dict exists $cells $model]} {
             npn_walk $cells $path.$instance $model $local pairs
-        } elseif {$model ni {rsil rppd rhigh cap_cmim cparasitic sg13_hv_nmos sg13_hv_pmos sg13_lv_nmos sg13_lv_pmos}} {
+        } elseif {$model ni {rsil rppd rhigh cap_cmim cparasitic isolbox sg13_hv_nmos sg13_hv_pmos sg13_lv_nmos sg13_lv_pmos}} {
             error "subcircuit $model is not in the netlist"
         }
     }

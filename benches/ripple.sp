@@ -24,7 +24,8 @@ cac rfac rfin 100p
 .control
 save v(vout)
 let stop = lead + 15 * hold
-tran 10p $&stop 0 10p
+* 20 ps is 71 points an input period; against 10 ps the levels at tt moved 0.17 mV at most
+tran 20p $&stop 0 20p
 let k = 1
 foreach p -45 -42.5 -40 -37.5 -35 -32.5 -30 -27.5 -25 -22.5 -20 -17.5 -15 -12.5 -10
   let t2 = lead + hold * k

@@ -16,7 +16,8 @@ sv1 xdut.xptat.vcas 0 hold_core 0 clamp
 sp1 xdut.xptat.pb vdd hold_core 0 clamp
 
 vhold_cascode hold_cascode 0 dc 0 pwl(0 0 1m 0)
-vbase base_on 0 0.8
+* the held base sits at 0.6 V, because 0.8 V overdrives the 72 core devices at 125 C and stops the run
+vbase base_on 0 0.6
 sx2 xdut.xptat.x1 vdd hold_cascode 0 clamp
 sb2 xdut.xptat.base base_on hold_cascode 0 clamp
 sv2 xdut.xptat.vcas 0 hold_cascode 0 clamp

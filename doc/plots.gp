@@ -5,13 +5,13 @@ set key left top
 corners = "tt slow_cold slow_hot fast_cold"
 
 set output "doc/transfer.png"
-set title "VOUT against input power at 1.95 GHz, schematic, mid-scale codes"
+set title "VOUT against input power at 1.95 GHz, extracted core, mid-scale codes"
 set xlabel "input power (dBm)"
 set ylabel "VOUT (V)"
 plot for [c in corners] "build/plots/law_".c.".dat" using 1:2 with linespoints title c
 
 set output "doc/law_error.png"
-set title "law error against the 27 C, 3.3 V line of the same process, schematic"
+set title "law error against the 27 C, 3.3 V line of the same process, extracted core"
 set ylabel "error (dB)"
 set yrange [-2:2]
 plot for [c in corners] "build/plots/law_".c.".dat" using 1:3 with linespoints title c, \
