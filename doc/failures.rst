@@ -69,9 +69,10 @@ Follower loop broken at INN read nothing useful
    With INN held, the path through C1 and R2 back to INP is a positive loop that oscillates on its own. The loop is
    broken at the follower's output pin, where both paths pass, and read by double injection.
 
-Follower output device saturated at VOUT = 1.6 V, slow_cold, 3.0 V (open)
+Follower output device saturated at VOUT = 1.6 V, slow_cold, 3.0 V
    Body effect in the hv NMOS cascode (bulk at VSS) puts its source at 1.76 V with the gate at VDD, so the npn13G2
-   is saturated at the top of the output range. The law needs 1.4 V, which is reached.
+   is saturated at the top of the output range. The law needs 1.4 V, which is reached. Mended later by an isolated
+   body (Follower output saturated at 3.0 V and -40 C, below).
 
 Whole chain
 -----------
@@ -148,3 +149,50 @@ Follower output saturated at 3.0 V and -40 C
    Body effect held the hv NMOS cascode's source near 1.76 V. The cascode now sits in an isolated p-well
    (the kit's isolbox) with its body on its source, and the output device keeps 0.44 V collector-emitter at
    VOUT = 1.6 V, slow_cold, 3.0 V.
+
+NC line kicked by level changes
+   When the input came on, NC rose 19 mV and NB 3 mV, and both crept back over tens of ns (NB with a time constant
+   of 50 to 60 ns), which the tails passed to the stage gains. The NC line now runs at 100 uA from a 64 um PMOS
+   source into a narrower diode (w = 4 um, l = 1.8 um), which keeps the tail DACs' bottom devices out of triode and
+   recovers in tens of ns, and NB and NC each get a 40 um cmim to VSS. A creep of about 4 mV at VOUT over 100 ns
+   is left from NB; the step bench's settling row reads it.
+
+REC0's coupling too small for the drawn input
+   On the first extracted core the top of the law compressed: the wiring of the RFIN line and of REC0's inputs
+   loads the divider that REC0's coupling cmims make with its bias resistors and the device's input. A sweep of
+   the coupling on the schematic at tt moved the law error at -10 dBm from -0.36 dB (12 um) to -0.02 dB (16 um) and
+   +0.15 dB (20 um). The caps are now 20 um, which the extracted wiring pulls back towards the line.
+
+Whole-macro runs on the extracted core over their time limits
+   Magic extracts each finger of a MOS as a device of its own, so the core's 44 transistors became 608 PSP
+   instances, and a tt sweep of the macro took 967 s of CPU against 499 s with the same transistors joined. The
+   intercept run at tt passed the 30 minutes that a run may take, and the whole CI run passed its 120. The
+   extraction is now reduced as the schematic draws it: layout/reduce.tcl joins the fingers of each device into
+   one device with ng fingers, with the widths and junctions added up, and signoff checks the result against the
+   schematic and Magic's capacitance. At tt the slope read 20.164 mV/dB on it and 20.169 on Magic's own netlist.
+   The long benches also get more than 30 minutes a run.
+
+Start-up bench stopped at the fast hot crossings
+   The bench's clamp held the ptat core's base at 0.8 V until release, which drove the 72 core devices hard enough
+   at 125 C and fast process that the run stopped. The clamp now holds 0.6 V.
+
+VCE bench stopped on the follower's isolated well
+   The bench walks the netlist for every npn13G2 and refuses any subcircuit that it does not know, and it met the
+   kit's isolbox that the follower's cascode now sits in. The isolbox is a diode structure with no npn13G2 in it,
+   and the walk passes over it now.
+
+
+Law low at slow_hot after the intercept coefficient was halved
+   The coefficient was halved to 0.153 mV/K from whole-chain runs at tt on the schematic, which then read 0.67 dB
+   high at 125 C and 0.63 dB low at -40 C. On the extracted core of commit c36fb13 the law at slow_hot read -1.90
+   to -1.23 dB, past the limit, while slow_cold and fast_cold stayed within -0.23 to +0.48 dB. Runs of one level
+   (-25 dBm, 30 ns) on the same netlists read 22 mV low at tt and 125 C against 27 C and 5 mV high at -40 C, so the
+   hot end had lost about 0.9 dB since that fit. The NC line, REC0's coupling, the slope DAC ratio and the
+   extraction all changed in between, and which of them moved the hot end is not traced. In the same runs the wcs
+   resistors took a further 8 mV off the hot end and 3.0 V another 3.5 mV, while the slow MOS, the wcs HBT and the
+   wcs capacitors moved it under 1 mV. With the mirror at 4.25 units (0.369 mV/K on Rsum, read by the intercept
+   bench) slow_hot read -0.91 to -0.22 dB, but the intercept bench put the tt ends 0.37 dB apart, past the 0.25 dB
+   of its row, and fitted 0.278 mV/K, which would leave slow_hot near -1.36 dB. The wcs resistors and the low supply
+   take the hot end of the slow corners lower than tt's, which one coefficient cannot follow. The mirror is back at
+   3.75 units (0.33 mV/K), which meets both rows: the coefficient sits between the tt fit and the centre of the
+   three temperature corners, at the cost of conformance margin at slow_hot.

@@ -231,7 +231,7 @@ C {lab_pin.sym} 2850 -205 2 0 {name=l38 lab=VSS}
 C {sg13g2_pr/sg13_hv_pmos.sym} 3040 -400 0 0 {name=MPCD l=2u w=4u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {sg13g2_pr/sg13_hv_nmos.sym} 3040 -200 0 0 {name=MPCC l=0.45u w=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {sg13g2_pr/sg13_hv_nmos.sym} 3040 -40 0 0 {name=MPCB l=1u w=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {sg13g2_pr/sg13_hv_pmos.sym} 3280 -400 0 0 {name=MPI l=2u w=29.6u ng=4 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 3280 -400 0 0 {name=MPI l=2u w=60u ng=6 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {sg13g2_pr/sg13_hv_pmos.sym} 3280 -200 0 0 {name=MPIC l=0.5u w=30u ng=3 m=1 model=sg13_hv_pmos spiceprefix=X}
 N 3060 -400 3060 -430 {lab=VDD}
 N 3060 -430 3060 -480 {lab=VDD}
@@ -363,8 +363,8 @@ T {low w/l sets the pmos
 cascode gate} 3070 -358 0 0 0.2 0.2 {}
 T {unit for the
 cascode gate} 3070 -158 0 0 0.2 0.2 {}
-T {1.85 mirror units, 46 uA,
-so 0.153 mV/K on rsum levels
+T {3.75 mirror units, 94 uA,
+so 0.33 mV/K on rsum levels
 the law from -40 to 125 C} 3380 -420 0 0 0.2 0.2 {}
 T {cascode for the
 summer swing} 3310 -158 0 0 0.2 0.2 {}
