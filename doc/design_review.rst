@@ -3,8 +3,9 @@ Design review
 
 The plan was reviewed before design by readers who had only the specification, the locked rows and the plan. A
 second reading of the plan added cases S1 and S2. This table keeps each finding with the fix taken and the bench or
-run that covers it. The last column names the bench or run and what the first transistor-level chain shows in the CI
-run that the README names, from schematic simulation.
+run that covers it. The last column names the bench or run and what the chain shows in the CI run that the README
+names: on the extracted core for the whole-macro benches, and on the schematic for the limiter, loops, startup_slow
+and vce benches.
 
 .. list-table::
    :header-rows: 1
@@ -21,15 +22,17 @@ run that the README names, from schematic simulation.
      - blocks slope and conformance
      - Pairs of 8 separate instances a side, loads sized for 10 dB with re and the real load, 0.1 dB drift budget
        a stage.
-     - limiter bench at every corner (project row limiter_drift), slope and law rows. The loaded tile gives
-       10.05 dB at tt and drifts -0.14 dB at slow_hot, which misses the budget and is on the pending list.
+     - limiter bench at every corner (project row limiter_drift), slope and law rows. The loaded tile drifts
+       -0.105 dB at slow_cold, -0.085 dB at slow_hot and -0.157 dB at fast_cold against 27 C, which misses the
+       budget at the two cold corners and is on the pending list; the slope reads 20.19 to 20.63 mV/dB.
    * - R2
      - Bias npn13G2s under PMOS mirrors sat near VDD - Vsg (2.4 to 2.6 V at 3.6 V), and an npn13G2 follower output
        device would see up to 3.2 V.
      - blocks vce
      - hv NMOS cascodes on the delta-Vbe collectors and on the follower output device, whose cascode gate follows
        VOUT. The start-up clears the cascodes' zero-current state.
-     - vce bench over all 242 npn13G2 at 3.6 V at every corner (highest 1.26 V), startup bench at every corner.
+     - vce bench over all 305 npn13G2 at 3.6 V at every corner (highest 1.34 V, at fast_cold), startup bench at
+       every corner (every ratio 1).
    * - R3
      - Rectifier spare collectors tied to VDD see about 1.8 V at any supply.
      - blocks vce
@@ -72,8 +75,9 @@ run that the README names, from schematic simulation.
      - CPU time was estimated, not measured.
      - eats margin
      - Levels held 10 ns, the reference sweep skipped at 27 C and 3.3 V.
-     - measured on the first chain: 3 min 54 s of CPU for one tt sweep, 19 to 31 min for the whole CI run on 8 cores.
-       Recorded in the README.
+     - measured: 499 s of CPU for one tt sweep on the extracted core (3 min 54 s on the first chain's schematic),
+       83 to 87 min for the whole CI run on 8 cores and about 455 min of CPU. The extraction first made a sweep
+       1.8 times slower, until the fingers of each transistor were joined. Recorded in the README.
    * - S1
      - The rsil termination drifts from 57 to 74 ohm at slow process between 27 and 125 C, which raises the pad
        voltage by about 1 dB hot and lowers it by 1 dB cold. An intercept coefficient taken from limiter runs alone
@@ -82,7 +86,10 @@ run that the README names, from schematic simulation.
      - The law bench drives the whole chain through 50 ohm, so the divider is in every transistor figure. The
        intercept coefficient was set to 0.31 mV/K on Rsum from whole-chain law runs at the four corners (the limiter
        runs alone asked for 0.56 mV/K). The model is to carry the divider.
-     - law rows at every corner. A bench that fits the coefficient, and the model, are on the pending list.
+     - law rows at every corner (-1.04 dB worst, at slow_hot), and the intercept bench (project row
+       intercept_balance, 0.20 dB at tt), which fits the coefficient from whole-chain runs at -40, 27 and 125 C
+       through 50 ohm. The coefficient is now 0.33 mV/K, between the bench's fit at tt (0.276 mV/K) and the
+       centre of the temperature corners. The model is on the pending list.
    * - S2
      - A 1 us supply ramp can start the bias through the displacement current of the bias lines, so a dead start-up
        would pass. A board regulator rising in 10 ms gives none of that help.

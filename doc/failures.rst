@@ -195,4 +195,12 @@ Law low at slow_hot after the intercept coefficient was halved
    of its row, and fitted 0.278 mV/K, which would leave slow_hot near -1.36 dB. The wcs resistors and the low supply
    take the hot end of the slow corners lower than tt's, which one coefficient cannot follow. The mirror is back at
    3.75 units (0.33 mV/K), which meets both rows: the coefficient sits between the tt fit and the centre of the
-   three temperature corners, at the cost of conformance margin at slow_hot.
+   three temperature corners, at the cost of conformance margin at slow_hot: in the CI run of commit b23479f
+   slow_hot reads -1.04 to -0.43 dB and the intercept balance 0.20 dB.
+
+VCE bench's operating point at slow_cold and 3.6 V
+   With the intercept mirror at 3.75 units, the vce bench (every leaf on its schematic) found no operating point
+   at slow_cold and 3.6 V: gmin stepping, source stepping and the transient operating point failed, with ngspice
+   reporting the substrate diode of the isolbox under the follower's cascode. The same deck had converged with
+   the mirror at 1.85 units. A 1 Tohm shunt on every node (ngspice's rshunt) lets dynamic gmin stepping finish;
+   it carries 4 pA at most.

@@ -26,77 +26,142 @@ VBG -> ztat (VBG across rsil) -> slope_dac (SLOPE_CODE) -> SB/SC (rectifier tail
 Results
 -------
 
-The table gives every row of the specification and the project's own rows as measured on the schematic netlists
-(no layout is drawn yet), at the four sign-off corners. Every figure comes from the sign-off run of `.ci/run`
-named under the table (`signoff run signoff/moult.toml`, report in `build/signoff/moult/spec/`), and the table was
-printed from that run's `values.csv` by `tclsh benches/results.tcl`. Where a bench prints a figure at several levels
-or samples, the cell gives its range. Rows on the model print nothing yet, because the model is not built.
+The table gives every row of the specification and the project's own rows at the four sign-off corners. Every figure
+comes from the sign-off run of `.ci/run` named under the table (`signoff run signoff/moult.toml`, report in
+`build/signoff/moult/spec/`), and the table was printed from that run's `values.csv` by `tclsh benches/results.tcl`,
+all but the vce row, which comes from a later run named below the table. Where a bench prints a figure at several
+levels or samples, the cell gives its range. Rows on the model print nothing yet, because the model is not built.
+
+The whole-macro benches (law, slope, intercept, step, ripple, s11, supply and startup) simulate the drawn core from
+its extraction, with the bias, DAC, summer, filter and follower cells on their schematics. The limiter, loops and
+startup_slow benches run leaf cells on their schematics, and vce runs every leaf on its schematic at 3.6 V.
 
 | Row | Limit | Unit | tt | slow_cold | slow_hot | fast_cold |
 |---|---|---|---|---|---|---|
-| conformance | >= -1.5, <= 1.5 | dB | -0.32 to 0.191 | -1.28 to -0.64 | -0.631 to -0.084 | -0.404 to -0.019 |
-| slope | >= 19.0, <= 21.0 | mV/dB | 19.93 | 19.72 | 19.93 | 20.13 |
-| slope_mismatch | >= 19.0, <= 21.0 | mV/dB | 18.99 to 21.16 |  |  |  |
-| function_tt | >= 50, <= 150 | mV | 91.88 to 102 |  |  |  |
-| function | >= 50, <= 150 | mV | 91.88 to 102 | 91.78 to 101 | 90.6 to 103.3 | 93.75 to 103.4 |
-| response_rise | <= 4.0 | ns | 2.377 | 2.619 | 3.386 | 1.696 |
-| response_fall | <= 4.0 | ns | 2.482 | 2.673 | 3.516 | 1.804 |
-| response_rise_fast (stretch) | <= 2.2 | ns | 2.377 | 2.619 | 3.386 | 1.696 |
-| response_fall_fast (stretch) | <= 2.2 | ns | 2.482 | 2.673 | 3.516 | 1.804 |
-| ripple | <= 20 | mV | 11.16 to 12.66 | 8.933 to 12.18 | 7.134 to 13.84 | 12.13 to 14.05 |
-| s11 | <= -10 | dB | -20.9 | -19.17 | -13.7 | -13.51 |
-| vce | <= 1.5 | V | 1.19 | 1.256 | 1.143 | 1.237 |
-| supply_current | <= 30 | mA | 15.02 to 17.56 |  |  |  |
+| conformance | >= -1.5, <= 1.5 | dB | -0.325 to 0.197 | -0.637 to -0.156 | -1.044 to -0.427 | -0.733 to -0.053 |
+| slope | >= 19.0, <= 21.0 | mV/dB | 20.19 | 20.24 | 20.25 | 20.63 |
+| slope_mismatch | >= 19.0, <= 21.0 | mV/dB | 19.07 to 20.44 |  |  |  |
+| function_tt | >= 50, <= 150 | mV | 93.73 to 104.2 |  |  |  |
+| function | >= 50, <= 150 | mV | 93.73 to 104.2 | 94.94 to 103.8 | 92.7 to 106.9 | 96.35 to 105.4 |
+| response_rise | <= 4.0 | ns | 2.06 | 2.277 | 2.949 | 1.463 |
+| response_fall | <= 4.0 | ns | 2.224 | 2.384 | 3.408 | 1.647 |
+| response_rise_fast (stretch) | <= 2.2 | ns | 2.06 | 2.277 | 2.949 | 1.463 |
+| response_fall_fast (stretch) | <= 2.2 | ns | 2.224 | 2.384 | 3.408 | 1.647 |
+| ripple | <= 20 | mV | 7.847 to 13.26 | 9.489 to 14.05 | 2.987 to 10.32 | 14.14 to 16.15 |
+| s11 | <= -10 | dB | -18.38 | -17.45 | -12.94 | -13.16 |
+| vce | <= 1.5 | V | 1.259 | 1.275 | 1.148 | 1.343 |
+| supply_current | <= 30 | mA | 16.09 to 18.59 |  |  |  |
 | startup | >= 0.95, <= 1.05 |  | 1 | 1 | 1 | 1 |
-| follower_stability | >= 45 | deg | 95.86 | 86.55 | 111.3 | 83.23 |
-| ztat_stability | >= 45 | deg | 58.49 | 60.77 | 58.89 | 59.63 |
-| limiter_drift | >= -0.1, <= 0.1 | dB | 0 | -0.003619 | -0.1442 | -0.07873 |
+| follower_stability | >= 45 | deg | 96.67 | 87.02 | 111.1 | 84.02 |
+| ztat_stability | >= 45 | deg | 60.87 | 62.86 | 61.62 | 61.84 |
+| intercept_balance | >= -0.25, <= 0.25 | dB | 0.203 |  |  |  |
 | startup_slow | >= 0.95, <= 1.05 |  | 1 | 1 | 1 | 1 |
+| limiter_drift | >= -0.1, <= 0.1 | dB | 0 | -0.1049 | -0.08494 | -0.157 |
+| step_settle | <= 0.1 | dB | 0.013 to 0.064 | 0.061 to 0.075 | 0.45 to 0.626 | 0.047 to 0.095 |
 
-Run: `bash .ci/run` in a clean clone of commit bd52e94 on 2026-12-19, verdict SIGNOFF OPEN. An earlier run of the
-same circuits (commit 41899da) gave the same figures. The rows
-limiter_drift (loaded limiter tile gain against 27 C, 0.1 dB budget a stage) and startup_slow (10 ms supply ramp)
-are the project's own. slope_mismatch is ten fixed-seed mismatch samples at tt, and vce is taken at 3.6 V at every
-corner.
+Run: `bash .ci/run` in a clean clone of commit b23479f on 2026-12-20. Its verdict was SIGNOFF FAIL, for one miss
+outside `signoff/pending`: the vce bench's operating point did not converge at slow_cold and 3.6 V, so vce had no
+value there. The bench's deck now puts a 1 Tohm shunt on every node, and the vce row above comes from `signoff sim
+signoff/moult.toml vce` over the four corners on commit b07ff93, the commit that adds it, which reads the other
+three corners as the CI run did; every other figure is from the CI run. The rows limiter_drift (loaded limiter tile
+gain against 27 C, 0.1 dB budget a stage), startup_slow (10 ms supply ramp), step_settle (settling from 10 ns after
+the step) and intercept_balance (tilt of the law between -40 and 125 C at tt) are the project's own. slope_mismatch
+is ten fixed-seed mismatch samples at tt, and vce is taken at 3.6 V at every corner.
 
 Rows that are not met, and parts not built yet, are listed with their reasons in `signoff/pending`, which CI
 prints. The codes are mid-scale for every process, so these figures are untrimmed.
 
-The law at the four corners from the same run (bench law, schematic), drawn by `make plots`, which needs gnuplot (Debian's gnuplot-nox):
+The law at the four corners from the same run (bench law, extracted core), drawn by `make plots`, which needs
+gnuplot (Debian's gnuplot-nox):
 
 ![VOUT against input power](doc/transfer.png)
 
 ![Law error against the 27 C, 3.3 V line](doc/law_error.png)
 
-The transfer curve at tt from the same run (bench slope, schematic):
+The transfer curve at tt from the same run (bench slope, extracted core):
 
 | Pin (dBm) | VOUT (V) |
 |---|---|
-| -45 | 0.5062 |
-| -40 | 0.6081 |
-| -35 | 0.7085 |
-| -30 | 0.8094 |
-| -25 | 0.9111 |
-| -20 | 1.0111 |
-| -15 | 1.1083 |
-| -10 | 1.2002 |
+| -45 | 0.4951 |
+| -40 | 0.5990 |
+| -35 | 0.7031 |
+| -30 | 0.8048 |
+| -25 | 0.9072 |
+| -20 | 1.0073 |
+| -15 | 1.1058 |
+| -10 | 1.1995 |
+
+Intercept against supply and temperature
+----------------------------------------
+
+Both from the extracted core at tt. Against supply, from `signoff sim signoff/moult.toml law --corner tt --at
+vdd=3.0,3.6` on commit b23479f: at 3.0 V every level from -45 to -10 dBm reads 2.7 to 3.3 mV below the 3.3 V
+sweep (-0.13 to -0.16 dB), and at 3.6 V 2.5 to 3.2 mV above it (+0.13 to +0.16 dB), so the intercept moves about
+0.5 dB/V (10 mV/V at VOUT), evenly over the range.
+
+Against temperature, from the intercept bench in the CI run above: the mean law error from -45 to -15 dBm at 3.3 V
+against the 27 C line is -8.5 mV (-0.42 dB) at -40 C and -0.2 mV (-0.01 dB) at 125 C. The intercept current is
+0.326 mV/K on Rsum, read from the same run; the bench fits 0.276 mV/K as the coefficient that would put both ends
+level, and its row (intercept_balance, half their difference) reads 0.20 dB. The coefficient sits above that fit
+because the hot end of the slow corners reads lower than tt's (doc/failures.rst, Law low at slow_hot after the
+intercept coefficient was halved).
+
+The drawn core
+--------------
+
+layout/core.tcl draws the termination, REC0's input coupling, the five limiters and the six rectifiers in Magic from
+the kit's npn13G2 cell and its rsil, rppd and cmim PCells (layout/pcell.py), with each pair's units interdigitated
+between dummies and each rectifier's output unit in the middle of its eight. `make layout` builds
+build/layout/core.gds. signoff/core.toml runs DRC, LVS and extraction on it, with one row on the core alone
+(core_sum_rise, the rise of the summed rectifier current from -40 to -10 dBm): the CI run above gave SIGNOFF PASS,
+with DRC, LVS and extraction passing, an area of 109,203 um2 (936 by 116.7 um), 3,238 fF of extracted wiring, and
+core_sum_rise at 604 uA at tt, 673 uA at slow_cold, 408 uA at slow_hot and 909 uA at fast_cold (limits 317 to 936
+uA), on Magic's netlist. The schematic of the same core reads 633, 705, 425 and 935 uA (`signoff sim
+signoff/core.toml core --schematic` on commit b23479f).
+
+![The drawn core](doc/core.png)
+
+Magic extracts each finger of a MOS as a device of its own, which made the core's 44 transistors 608 PSP instances
+and a sweep of the macro 1.8 times slower than with the transistors joined. `make layout` therefore also writes
+build/layout/core.pex.spice: Magic's netlist with the fingers of each transistor joined into one device with ng
+fingers, as the schematic draws them, by layout/reduce.tcl (tests in tests/layout.test). signoff/moult.toml names it
+as the core's extraction, and signoff checks it against the schematic and against Magic's capacitance before every
+run; every capacitor of Magic's netlist is kept. At tt the slope read 20.164 mV/dB on it and 20.169 mV/dB on
+Magic's own netlist, and the eight levels of the sweep agreed within 0.5 mV (`signoff sim signoff/moult.toml slope
+--corner tt` on commits 07dfb77 and c36fb13). signoff/core.toml simulates Magic's own netlist.
+
+The extraction costs S11 at tt 2.5 dB: -20.9 dB on the schematic and -18.4 dB on the extracted core (`signoff sim
+signoff/moult.toml s11 --corner tt`, with and without `--schematic`, on commit 07dfb77). `make schematic-figures`
+runs the rows that the specification marks extracted on the schematic, and `tclsh benches/results.tcl
+build/signoff/moult/spec/values.csv build/signoff/schematic/spec/values.csv` prints them beside the extracted ones;
+that run was not made for this commit.
+
+Crossed corners
+---------------
+
+crossed/ runs the shortest bench of each block at the crossings of process, passives, supply and temperature that
+the sign-off corners leave out (`make crossed`, outside CI). crossed/README.rst gives the corners, the figures and
+what missed there.
 
 CPU time
 --------
 
-One transfer sweep at tt (bench slope, eight levels held 10 ns each at 1.95 GHz, 85 ns of transient on the whole
-macro) took 3 min 54 s of CPU on the first chain, from `signoff sim signoff/moult.toml slope --corner tt
---samples 0` on this 8-core machine. The whole `.ci/run` of the run named above took 19 min 23 s on 8 cores and 124 min of CPU, and the earlier
-run of the same circuits took 31 min 26 s and 220 min of CPU. The longest
-single runs are the law sweeps at the slow corners (two sweeps each) and the 10 ms ramp at the cold corners. A
-2-core machine was not tried; by the CPU totals it would need one to two hours.
+One transfer sweep at tt (bench slope, 100 ns of transient at 1.95 GHz) took 499 s of CPU on the extracted core with
+the fingers joined, and 967 s on Magic's netlist as extracted (`signoff sim signoff/moult.toml slope --corner tt`,
+five to six simulations at a time on this 8-core machine). The CI run named above took 82 min 49 s on 8 cores and
+459 min of CPU, with other simulations of this work beside it for part of the time (up to seven); the run before it
+(commit c36fb13, the same benches) took 86 min 37 s and 450 min of CPU. The longest single runs are the law and
+slope sweeps at slow_cold (57 and 47 min in that run), the step and ripple runs at slow_cold (38 and 32 min) and the
+intercept run (22 min), which starts last because sign-off starts the runs in the order of the rows; the long
+benches' time limits (`minutes` in signoff/moult.toml) leave at least 22 minutes over those figures. By its CPU
+total a 2-core machine would need about four hours, past the two hours that CI is given.
 
 Running it
 ----------
 
-The project needs the `signoff` command (the sign-off tool of this workplace), ngspice 45, xschem and the IHP SG13G2
-kit under `$PDK_ROOT`, as installed on the machine image; `.ci/run` installs the Debian packages it uses (tcl and
-make). Only a verdict of SIGNOFF PASS, the last line of `signoff run`, is signed off; SIGNOFF OPEN
+The project needs the `signoff` command (the sign-off tool of this workplace), ngspice 45, xschem, Magic, KLayout
+and the IHP SG13G2 kit under `$PDK_ROOT`, as installed on the machine image; `.ci/run` installs the Debian packages
+it uses (tcl and make). Only a verdict of SIGNOFF PASS, the last line of `signoff run`, is signed off; SIGNOFF OPEN
 means that every miss is on the list in `signoff/pending`.
 
 On a fresh machine, the first command installs what the project uses and runs the tests, and the second runs the
@@ -105,8 +170,10 @@ main job, a transfer sweep at tt printed as VOUT against input power:
     bash .ci/run
     make sweep
 
-`.ci/run` netlists every schematic, runs the Tcl tests (`make test`), runs `signoff run signoff/moult.toml`
-whole, prints `signoff/pending` and fails on SIGNOFF FAIL or ERROR.
+`.ci/run` netlists every schematic, draws and extracts the core (`make netlists layout`), runs the Tcl tests (`make
+test`), runs `signoff run signoff/core.toml` and `signoff run signoff/moult.toml` whole, prints `signoff/pending`
+and fails on SIGNOFF FAIL or ERROR from either. `make plots` redraws the committed plots from the last sign-off run
+and the drawn core.
 
 Ports
 -----
@@ -114,13 +181,15 @@ Ports
 | Port | Direction | Function |
 |---|---|---|
 | RFIN | input | RF input, 50 ohm rsil to VSS on chip; the source is AC-coupled off chip |
-| VOUT | output | log output, 0.4 to 1.6 V into 1 kohm and 2 pF |
+| VOUT | output | log output, 0.4 to 1.6 V into 1 kohm and 2 pF, from 3.0 V up |
 | VBG | input | bandgap voltage from the host, 1.20 V, gate input |
 | LIM1_CODE[3:0] to LIM5_CODE[3:0] | input | stage gain codes, static CMOS at VDD levels |
 | SLOPE_CODE[4:0] | input | slope code, static CMOS at VDD levels |
 | VDD, VSS | supply | 3.0 to 3.6 V |
 
-In SPICE the bus bits are single nodes (LIM1_CODE3 for LIM1_CODE[3]).
+In SPICE the bus bits are single nodes (LIM1_CODE3 for LIM1_CODE[3]). The follower's output device keeps 0.44 V
+collector-emitter at VOUT = 1.6 V at slow_cold and 3.0 V, from a run of the follower with its load on commit 9febd01
+(schematic, outside sign-off), since its cascode sits in an isolated well.
 
 Design files
 ------------
@@ -129,14 +198,17 @@ Design files
 |---|---|
 | xschem/ | leaf schematics and symbols: term, limiter, tail_dac, rectifier, ptat, ztat, slope_dac, summer, follower, filter |
 | spice/ | hand-written levels above the leaves: core.spice and moult.spice |
+| layout/ | the core's Magic script (core.tcl), its PCell helper (pcell.py) and the extraction's finger reduction (reduce.tcl) |
 | benches/ | ngspice decks, one a bench, and the Tcl measurement code |
 | trim/ | codes.spice, the trim codes by process |
-| signoff/ | sign-off configuration, copies of the locked limits and corners, and the pending list |
+| signoff/ | sign-off configurations (moult.toml, core.toml), copies of the locked limits and corners, and the pending list |
+| crossed/ | the crossed-corner configuration and its results |
 | tests/ | tcltest suites, with their inputs in tests/cases/ |
-| doc/ | design_review.rst, failures.rst, and the plots with their generator (plotdata.tcl, plots.gp, `make plots`) |
+| doc/ | design_review.rst, failures.rst, and the plots with their generators (plotdata.tcl, plots.gp, layout.py, `make plots`) |
 
 Every MOS is a 3.3 V (hv) device. The kit's MOS subcircuit fills in as, ad, ps and pd from w and ng when they are
-not given, so every MOS is simulated with its junction areas. Every npn13G2 is one Nx = 1 cell, and a larger device
-is several separate instances, because copies made with m share one mismatch draw. Long nets carry estimated wire
-loads as the kit's cparasitic. The trim codes in trim/codes.spice are mid-scale for every process and were written
-by hand, because the production trim has not run yet.
+not given, so every MOS of the schematics is simulated with its junction areas, and the extracted core carries
+Magic's. Every npn13G2 is one Nx = 1 cell, and a larger device is several separate instances, because copies made
+with m share one mismatch draw. Long nets outside the core carry estimated wire loads as the kit's cparasitic. The
+trim codes in trim/codes.spice are mid-scale for every process and were written by hand, because the production
+trim has not run yet.
