@@ -150,11 +150,13 @@ One transfer sweep at tt (bench slope, 100 ns of transient at 1.95 GHz) took 499
 the fingers joined, and 967 s on Magic's netlist as extracted (`signoff sim signoff/moult.toml slope --corner tt`,
 five to six simulations at a time on this 8-core machine). The CI run named above took 82 min 49 s on 8 cores and
 459 min of CPU, with other simulations of this work beside it for part of the time (up to seven); the run before it
-(commit c36fb13, the same benches) took 86 min 37 s and 450 min of CPU. The longest single runs are the law and
-slope sweeps at slow_cold (57 and 47 min in that run), the step and ripple runs at slow_cold (38 and 32 min) and the
-intercept run (22 min), which starts last because sign-off starts the runs in the order of the rows; the long
-benches' time limits (`minutes` in signoff/moult.toml) leave at least 22 minutes over those figures. By its CPU
-total a 2-core machine would need about four hours, past the two hours that CI is given.
+(commit c36fb13, the same benches) took 86 min 37 s and 450 min of CPU. A clean-clone run of commit b07ff93, alone
+on the machine, took 73 min 18 s and 459 min of CPU, with the verdicts SIGNOFF OPEN for the macro and SIGNOFF PASS
+for the core. The longest single runs are the law and slope sweeps at slow_cold (57 and 47 min in that run), the
+step and ripple runs at slow_cold (38 and 32 min) and the intercept run (22 min), which starts last because sign-off
+starts the runs in the order of the rows; the long benches' time limits (`minutes` in signoff/moult.toml) leave at
+least 22 minutes over those figures. By its CPU total a 2-core machine would need about four hours, past the two
+hours that CI is given.
 
 Running it
 ----------
