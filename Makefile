@@ -42,6 +42,23 @@ sweep: netlists
 test:
 	tclsh tests/all.tcl
 
+# the real-number model's power sweep, run as vvp build/model/sweep.vvp +params=FILE
+.PHONY: model
+model: build/model/sweep.vvp
+
+build/model/sweep.vvp: model/sweep.sv model/moult.sv
+	@mkdir -p build/model
+	iverilog -g2012 -o $@ model/sweep.sv model/moult.sv
+
+# the production trim on the model of each process, at 27 C and 3.3 V, into the committed code table; the
+# trim row fails while the committed codes are stale, which this target mends, so sign-off's status is ignored
+# and codes.tcl fails on any run that printed no codes
+.PHONY: trim
+trim: netlists
+	-signoff sim signoff/moult.toml trim --corner tt,slow_hot,fast_cold --samples 0 -j 3 --out build/trim
+	tclsh trim/codes.tcl build/trim/spec/trim > build/trim/codes.spice
+	mv build/trim/codes.spice trim/codes.spice
+
 signoff: netlists
 	signoff run signoff/moult.toml
 
@@ -72,3 +89,15 @@ crossed: netlists
 
 clean:
 	rm -rf build
+
+# slope and intercept at the band's ends and centre, at tt on the extracted core. A row missed at the band's
+# ends is a figure here, not a failure, so signoff's status is ignored and the script fails on a run that lacks a level
+.PHONY: frequencies
+frequencies: netlists
+	-signoff sim signoff/moult.toml slope --corner tt --samples 0 --at frf=0.7g,1.95g,2.7g -j 2 --out build/signoff/frequencies
+	tclsh doc/frequencies.tcl build/signoff/frequencies/spec
+
+# the datasheet's table of electrical characteristics, from the last whole sign-off run
+.PHONY: characteristics
+characteristics:
+	tclsh doc/characteristics.tcl build/signoff/moult/spec/values.csv doc/characteristics.rst

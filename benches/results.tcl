@@ -1,41 +1,110 @@
 # prints the results tables of the README from a sign-off run's values.csv and, for the rows on the
-# extracted core, the same rows from a run on the schematic
-set corners {tt slow_cold slow_hot fast_cold}
-
+# extracted core, the same rows from a run on the schematic; doc/characteristics.tcl sources it for its readers
 source [file join [file dirname [info script]] measure.tcl]
 
-# limits and units of every row, from the configuration and the locked file it includes
-set limits [dict create]
-foreach file {signoff/moult.limits.toml signoff/moult.toml} {
-    set blocks [split [string map [list {[[spec]]} \x01] [measure::slurp $file]] \x01]
-    foreach body [lrange $blocks 1 end] {
-        regexp {^[^\[]*} $body body
-        regexp {name = "([^"]+)"} $body -> name
-        set bound {}
-        if {[regexp {\nmin = (\S+)} $body -> low]} {
-            lappend bound ">= $low"
-        }
-        if {[regexp {\nmax = (\S+)} $body -> high]} {
-            lappend bound "<= $high"
-        }
-        set unit ""
-        regexp {unit = "([^"]*)"} $body -> unit
-        set note [expr {[regexp {stretch = true} $body] ? " (stretch)" : ""}]
-        set about ""
-        regexp {about = "([^"]*)"} $body -> about
-        dict set limits $name [list [join $bound ", "] $unit $note $about]
-    }
+namespace eval results {
+    variable corners {tt slow_cold slow_hot fast_cold}
+    variable configurations {signoff/moult.limits.toml signoff/moult.toml}
 }
 
-# values of a run by row and corner, and the rows in the order met
-proc read_values {path} {
-    set values [dict create]
-    set order {}
-    foreach line [lrange [split [string trim [measure::slurp $path]] \n] 1 end] {
-        lassign [split $line ,] row where value
+# a TOML value as Tcl: a string, a list of strings or numbers, or the word as written
+proc results::toml_value {text} {
+    set text [string trim $text]
+    if {[string index $text 0] ne "\""} {
+        regsub {\s+#.*$} $text "" text
+    }
+    if {[regexp {^"([^"]*)"$} $text -> string]} {
+        return $string
+    }
+    if {[regexp {^\[(.*)\]$} $text -> items]} {
+        set result {}
+        foreach item [split $items ,] {
+            set item [string trim $item]
+            if {$item ne ""} {
+                lappend result [toml_value $item]
+            }
+        }
+        return $result
+    }
+    return $text
+}
+
+# every [[spec]] row of the configuration and the locked file that it includes, in file order,
+# as {name {key value ...}} with min, max, unit, stretch, about, figure and corners always present
+proc results::rows {{files ""}} {
+    variable configurations
+    if {$files eq ""} {
+        set files $configurations
+    }
+    set rows [dict create]
+    foreach file $files {
+        set row ""
+        foreach line [concat [split [measure::slurp $file] \n] {[end]}] {
+            if {[regexp {^\s*\[} $line]} {
+                if {$row ne ""} {
+                    if {![dict exists $row name]} {
+                        error "$file: a \[\[spec\]\] row without a name"
+                    }
+                    dict set rows [dict get $row name] $row
+                }
+                set row [expr {[string trim $line] eq {[[spec]]} ? {min "" max "" unit "" stretch false about "" figure "" corners {}} : ""}]
+                continue
+            }
+            if {$row ne "" && [regexp {^\s*(\w+)\s*=\s*(.*)$} $line -> key value]} {
+                dict set row $key [toml_value $value]
+            }
+        }
+    }
+    return $rows
+}
+
+# limits as the README writes them
+proc results::bound {row} {
+    set bound {}
+    if {[dict get $row min] ne ""} {
+        lappend bound ">= [dict get $row min]"
+    }
+    if {[dict get $row max] ne ""} {
+        lappend bound "<= [dict get $row max]"
+    }
+    join $bound ", "
+}
+
+# the lines of a values.csv as {row where value unit}; a line that does not parse is an error
+proc results::records {path} {
+    set lines [split [string trim [measure::slurp $path]] \n]
+    if {[string trim [lindex $lines 0]] ne "row,where,value,unit,netlist"} {
+        error "$path: not a values.csv (first line: [lindex $lines 0])"
+    }
+    set records {}
+    set number 1
+    foreach line [lrange $lines 1 end] {
+        incr number
+        set fields [split [string trimright $line \r] ,]
+        if {[llength $fields] != 5} {
+            error "$path:$number: expected 5 fields: $line"
+        }
+        lassign $fields row where value unit
+        if {$row eq "" || $where eq ""} {
+            error "$path:$number: no row or place: $line"
+        }
         if {$value eq ""} {
             continue
         }
+        if {![measure::number $value]} {
+            error "$path:$number: not a number: $line"
+        }
+        lappend records [list $row $where $value $unit]
+    }
+    return $records
+}
+
+# values of a run by row and corner, and the rows in the order met
+proc results::read_values {path} {
+    set values [dict create]
+    set order {}
+    foreach record [records $path] {
+        lassign $record row where value
         set corner [lindex [split $where " "] 0]
         if {[string match "*sample*" $where]} {
             set corner tt
@@ -48,7 +117,7 @@ proc read_values {path} {
     return [list $values $order]
 }
 
-proc cell {values row corner} {
+proc results::cell {values row corner} {
     if {![dict exists $values $row,$corner]} {
         return ""
     }
@@ -58,36 +127,48 @@ proc cell {values row corner} {
     expr {$low == $high ? $low : "$low to $high"}
 }
 
-lassign [read_values [lindex $argv 0]] values order
+proc results::print {argv} {
+    variable corners
+    set limits [rows]
+    lassign [read_values [lindex $argv 0]] values order
 
-puts "| Row | Limit | Unit | [join $corners { | }] |"
-puts "|---|---|---|[string repeat ---| [llength $corners]]"
-foreach row $order {
-    lassign [dict get $limits $row] bound unit note about
-    set cells {}
-    foreach corner $corners {
-        lappend cells [cell $values $row $corner]
-    }
-    puts "| $row$note | $bound | $unit | [join $cells { | }] |"
-}
-
-# rows on the extracted core, against the same rows on the schematic
-if {[llength $argv] < 2} {
-    exit
-}
-lassign [read_values [lindex $argv 1]] schematic
-puts ""
-puts "| Row | Netlist | [join $corners { | }] |"
-puts "|---|---|[string repeat ---| [llength $corners]]"
-foreach row $order {
-    if {![dict exists $limits $row] || ![string match "*(extracted)*" [lindex [dict get $limits $row] 3]]} {
-        continue
-    }
-    foreach {name run} [list schematic $schematic extracted $values] {
+    puts "| Row | Limit | Unit | [join $corners { | }] |"
+    puts "|---|---|---|[string repeat ---| [llength $corners]]"
+    foreach row $order {
+        if {![dict exists $limits $row]} {
+            error "row $row of [lindex $argv 0] is not in the configuration"
+        }
+        set spec [dict get $limits $row]
+        set note [expr {[dict get $spec stretch] eq "true" ? " (stretch)" : ""}]
         set cells {}
         foreach corner $corners {
-            lappend cells [cell $run $row $corner]
+            lappend cells [cell $values $row $corner]
         }
-        puts "| $row | $name | [join $cells { | }] |"
+        puts "| $row$note | [bound $spec] | [dict get $spec unit] | [join $cells { | }] |"
     }
+
+    # rows on the extracted core, against the same rows on the schematic
+    if {[llength $argv] < 2} {
+        return
+    }
+    lassign [read_values [lindex $argv 1]] schematic
+    puts ""
+    puts "| Row | Netlist | [join $corners { | }] |"
+    puts "|---|---|[string repeat ---| [llength $corners]]"
+    foreach row $order {
+        if {![string match "*(extracted)*" [dict get $limits $row about]]} {
+            continue
+        }
+        foreach {name run} [list schematic $schematic extracted $values] {
+            set cells {}
+            foreach corner $corners {
+                lappend cells [cell $run $row $corner]
+            }
+            puts "| $row | $name | [join $cells { | }] |"
+        }
+    }
+}
+
+if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info script]]} {
+    results::print $argv
 }

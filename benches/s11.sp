@@ -13,5 +13,6 @@ ac lin 41 0.7g 2.7g
 let s11_db = db(2 * v(rfin) - 1)
 meas ac s11_max max s11_db
 echo worst_db = $&s11_max
+wrdata s11.dat s11_db
 .endc
 .end

@@ -48,6 +48,15 @@ echo fall_ns = $&fall_ns
 * waveform for the settling figure
 linearize v(vout) v(pin)
 wrdata step.txt v(vout) v(pin)
+
+* a 30 ps copy for the plots
+set waveform = $curplot
+setplot new
+let time = 30p * vector(floor((lead + 2 * hold) / 30p + 0.5) + 1)
+setscale time
+let vout = interpolate({$waveform}.v(vout))
+let pin = interpolate({$waveform}.v(pin))
+wrdata step.dat vout pin
 rusage all
 .endc
 .end

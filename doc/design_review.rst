@@ -52,13 +52,17 @@ and vce benches.
    * - R6
      - A model averaging each rectifier over a sine reads saturated steps 8 to 33 % low.
      - blocks model agreement and slope
-     - The model's tables are to come from transient runs of the limiter tile. Codes from the model are committed
-       only after the model agreement row is met.
-     - not built yet: the model and the model_agreement row are on the pending list.
+     - The rectifier tables come from transient runs of the loaded limiter tile at 1.95 GHz, so they hold the
+       limited waveform, and the stage tables from the drawn core at the same levels. The codes in
+       trim/codes.spice were written by make trim after the model agreement row was met at tt.
+     - model bench (model_agreement at tt, MODEL_AGREEMENT in the CI run), trim bench (trim_codes, no stale code at
+       tt, slow_hot and fast_cold), and the slope rows on the transistors with the trimmed codes.
    * - R7
      - Six idling rectifiers put VOUT at 1.78 V at -10 dBm, above what the output passes at 3.0 V.
      - blocks the top of the law at 3.0 V
-     - A seventh, undriven rectifier mirrored six times is taken off the sum.
+     - A seventh, undriven rectifier is mirrored onto the sum and takes four of the six standing currents off it;
+       the two left keep VOUT above the follower's 0.4 V floor at -55 dBm (doc/failures.rst, Law compressed below
+       -48 dBm).
      - law rows at slow_cold and slow_hot at -10 dBm, supply and vce benches.
    * - R8
      - Rsum sat in series with the Sallen-Key's first resistor, so the filter fell to 106 MHz at slow_hot.
@@ -70,7 +74,10 @@ and vce benches.
      - eats margin
      - Rules written into the trim's description (monotonic test only from -50 to -10 dBm, LIM5_CODE from the law
        below the last knee or held at mid-scale).
-     - not built yet: the trim and its tests are on the pending list.
+     - tests/trim.test: flat ends and a dip at the top pass, a step under 10 mV from -50 to -10 dBm fails, and
+       LIM5_CODE is held with its reason when one segment below the last knee is not 3 dB inside the sweep. The
+       trim bench judges staleness by codes. On this design's law the trim finds no staircase and holds every
+       stage code at mid-scale with its reason (trim-stage-codes on the pending list).
    * - R10
      - CPU time was estimated, not measured.
      - eats margin
@@ -85,11 +92,13 @@ and vce benches.
      - blocks conformance at the temperature ends
      - The law bench drives the whole chain through 50 ohm, so the divider is in every transistor figure. The
        intercept coefficient was set to 0.31 mV/K on Rsum from whole-chain law runs at the four corners (the limiter
-       runs alone asked for 0.56 mV/K). The model is to carry the divider.
+       runs alone asked for 0.56 mV/K). The model carries the 50 ohm source and the termination, whose resistance
+       it takes from the drawn core's pad at 1.95 GHz in each block run.
      - law rows at every corner (-1.04 dB worst, at slow_hot), and the intercept bench (project row
        intercept_balance, 0.20 dB at tt), which fits the coefficient from whole-chain runs at -40, 27 and 125 C
        through 50 ohm. The coefficient is now 0.33 mV/K, between the bench's fit at tt (0.276 mV/K) and the
-       centre of the temperature corners. The model is on the pending list.
+       centre of the temperature corners. The model bench reads rterm at tt from the drawn core, and its row
+       compares the model, divider included, with the whole chain driven through 50 ohm.
    * - S2
      - A 1 us supply ramp can start the bias through the displacement current of the bias lines, so a dead start-up
        would pass. A board regulator rising in 10 ms gives none of that help.

@@ -204,3 +204,59 @@ VCE bench's operating point at slow_cold and 3.6 V
    reporting the substrate diode of the isolbox under the follower's cascode. The same deck had converged with
    the mirror at 1.85 units. A 1 Tohm shunt on every node (ngspice's rshunt) lets dynamic gmin stepping finish;
    it carries 4 pA at most.
+
+Model and trim
+--------------
+
+Slow-corner sweeps spent their time factoring the matrix
+   A whole-macro sweep at slow_cold took 2214 s of CPU against 452 s at tt for the same 10050 time points and 15 %
+   more Newton iterations. ngspice's solver, Sparse 1.3, refused the small pivots of the cold matrix under its
+   default thresholds and left 49,429 fill-ins against 12,500 at tt, and factoring took 1637 s. KLU kept 9,157
+   fill-ins and ran the sweep in 379 s with the same levels to the last digit, but lost the operating point at
+   fast_cold and on three of the ten mismatch samples at tt; a 1 Tohm shunt on every node mended fast_cold and one
+   of the samples, not the other two. Sparse with
+   pivtol = 1e-20 and pivrel = 1e-6 keeps 5,168 fill-ins, finds those operating points, and runs the sweep in 430 s
+   at slow_cold and 435 s at fast_cold, again with the same levels to the last digit (`signoff sim
+   signoff/moult.toml slope` on commit 29fe99e with the options changed). Every configuration now sets these
+   thresholds.
+
+Operating point of 32 slope DACs
+   The model's first DAC deck held one slope DAC at each code, and its operating point ran for minutes in dynamic
+   gmin stepping without converging, as did 32 codes stepped by alter and op and a dc sweep of the code. A transient
+   that stepped the code every 10 ns read codes 8 and 16 high, because the bias lines had not settled after a
+   change of several bits. The slope DAC's sinks are binary-weighted widths, so the deck now reads codes 0, 16 and
+   31 and puts the others on the line through the ends, and it fails when code 16 lies more than 0.5 % off that
+   line (it lies within 0.01 %).
+
+DC sweep of the output section stalled
+   A dc sweep of a current added at SUMIN restarted gmin stepping at every point, because the kit's npn13G2
+   self-heating gives NaN on the first Newton steps. The summer's table now comes from a transient staircase of
+   the added current, 100 uA a step, each level held 6 ns.
+
+Model from leaf cells read the drawn core high
+   With every stage taken from the tile of leaf cells, the model read 0.6 to 1.9 dB above the transistor chain at
+   tt, and 0.5 to 0.8 dB below the same chain on the core's schematic (`signoff sim signoff/moult.toml model
+   --corner tt`, with and without `--schematic`). The extracted wiring loads the limiter outputs with 43 to 55 fF
+   and the bases with about 40 fF, against the 15 fF that the tile carries, and takes the stage gains down.
+   The model's stage tables now come from the drawn core itself, driven through 50 ohm and read at each limiter
+   output. The rectifier tables still come from the tile, and the core's sum takes 0.998 of what they predict at
+   its stage amplitudes.
+
+Tables put a ripple of their own spacing into the law
+   Straight pieces in log amplitude, and then cubic pieces on points 4 dB apart, gave the model's law a ripple of
+   up to 2 mV/dB with the tables' own period, which the trim read as knees. The tables are now monotone cubics on
+   points 2 dB apart, and the law's rise varies smoothly between 19 and 22 mV/dB over -50 to -10 dBm.
+
+Law compressed below -48 dBm
+   The follower does not follow below about 0.4 V, and with the replica taking all six idle currents off the sum
+   VOUT read 0.33 V at -55 dBm and rose 13 mV/dB from -55 to -50 dBm at tt. The replica now takes four idle
+   currents off, so two (about 140 uA) stay on Rsum. Both the idle current and Rsum follow rsil over temperature,
+   so the added 0.14 V does not move with it. VOUT is 0.43 V at -55 dBm and 1.34 V at -10 dBm at tt on the
+   extracted core.
+
+Knees too faint for the trim
+   The trim compares the segments between the knees of REC0 to REC4. On the model at tt the law's rise varies by
+   under 1 mV/dB between knees, and the trim finds three knees, not five. A stage's tail code also moves its
+   limiting level, which the rectifiers follow, so two codes on LIM3 raise the law by 3.0 to 4.8 mV at every
+   level, and the shape of the law changes by under 0.1 dB. The trim now holds LIM1_CODE to LIM5_CODE at mid-scale when it
+   cannot find the five knees, writes that down, and still trims SLOPE_CODE.

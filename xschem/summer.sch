@@ -82,8 +82,8 @@ N 940 -180 960 -180 {lab=cascode_bias}
 C {lab_pin.sym} 960 -180 2 0 {name=l14 lab=cascode_bias}
 T {wide, keeps SUMIN within 1 V of VDD at 1.5 mA} 600 -405 0 0 0.2 0.2 {}
 T {1:1 with XMS1} 920 -380 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 920 0 0 1 {name=MNC[6:1] l=0.5u w=24u ng=2 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {sg13g2_pr/sg13_hv_nmos.sym} 920 100 0 1 {name=MN[6:1] l=2u w=48u ng=4 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 920 0 0 1 {name=MNC[4:1] l=0.5u w=24u ng=2 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 920 100 0 1 {name=MN[4:1] l=2u w=48u ng=4 m=1 model=sg13_hv_nmos spiceprefix=X}
 N 900 0 870 0 {lab=VSS}
 C {lab_pin.sym} 870 0 0 0 {name=l30 lab=VSS}
 N 900 30 900 70 {}
@@ -112,8 +112,9 @@ N 900 130 900 260 {lab=VSS}
 T {wide-swing cascode,
 as wide as XMS1} 590 -140 0 0 0.2 0.2 {}
 T {matched to XMS3} 910 -150 0 0 0.2 0.2 {}
-T {six units, one
-per rectifier} 930 140 0 0 0.2 0.2 {}
+T {four units: two idle currents stay
+on SUM, so VOUT at -55 dBm is above
+the follower's 0.4 V floor} 930 140 0 0 0.2 0.2 {}
 T {rsum, 1 kohm, wide
 for the 1.8 mA peak} 615 55 0 0 0.2 0.2 {}
 T {wire to

@@ -7,8 +7,8 @@ an analog predistortion loop in a small-cell transmitter. It senses 0.7 to 2.7 G
 static pins.
 
 Five AC-coupled npn13G2 limiters amplify the input. Six full-wave rectifiers read the input and each limiter
-output, and their currents are folded onto a 1 kohm rsil summing resistor, less the standing current of a seventh,
-idle rectifier. A PTAT intercept current is added there. A second-order Sallen-Key follower, whose first resistor
+output, and their currents are folded onto a 1 kohm rsil summing resistor, less four of their six standing currents,
+mirrored from a seventh, idle rectifier. A PTAT intercept current is added there. A second-order Sallen-Key follower, whose first resistor
 is the summing resistor, filters the sum into VOUT. Each limiter tail comes from its own 4-bit current DAC, and a
 5-bit DAC scales the rectifier currents, which are VBG over an rsil resistor, to set the slope.
 
@@ -17,7 +17,7 @@ RFIN --+-- term 50R -- VSS
        +-Cc-> LIM1 -> LIM2 -> LIM3 -> LIM4 -> LIM5
        +-Cc-> REC0    REC1    REC2    REC3    REC4    REC5        (core)
        REC0..REC5 --> summer fold --+-- Rsum 1k -- VSS
-       idle replica x 6 ----------->|
+       idle replica x 4 ----------->|
        PTAT intercept ------------->+-- Sallen-Key (Rsum first) -- follower --> VOUT
 ptat + start-up -> NB/NC (5 x tail_dac, follower sinks), VB, VF, intercept
 VBG -> ztat (VBG across rsil) -> slope_dac (SLOPE_CODE) -> SB/SC (rectifier tails)
@@ -90,6 +90,90 @@ The transfer curve at tt from the same run (bench slope, extracted core):
 | -20 | 1.0073 |
 | -15 | 1.1058 |
 | -10 | 1.1995 |
+
+Real-number model
+-----------------
+
+model/moult.sv is an envelope model of the macro in SystemVerilog with real ports, run in Icarus (`iverilog
+-g2012`). It takes the peak amplitude of the 50 ohm source's open-circuit voltage and the six codes as its pins, and
+follows the signal level by level:
+
+| Step | Equation |
+|---|---|
+| pad | v_pad = rf_emf * rterm / (50 + rterm) |
+| stage k | a(k+1) = s_k * G_k(a_k), with a_1 = v_pad and s_k the tail current of LIMk_CODE over that of code 8 |
+| rectifier k | i_k = t * R(a(k+1)) for k = 1 to 5, i_0 = t * R0(v_pad), with t the slope DAC's scale of SLOPE_CODE over code 16 |
+| sum | d = sum of (i_k - t * R_k(0)), the rectified current less the idle current that the replica takes off |
+| output | VOUT = S(d), then a second-order low-pass with the output section's f0 and Q |
+
+G_k, R, R0 and S are tables, interpolated as monotone cubics in log amplitude. They come from block runs that the
+benches make at their own corner through sign-off's header and netlist (benches/blocks.tcl), each in its own folder:
+
+| Deck | Gives |
+|---|---|
+| blocks_dac | the tail DAC's current at each code, and the slope DAC's sink current at codes 0, 16 and 31, whose binary weights put the others on a line |
+| blocks_output | S: VOUT against a current added at SUMIN in 100 uA steps, with six idle rectifiers and the replica, and f0 and Q from an ac run at 600 uA |
+| blocks_tran | R and R0: the loaded limiter tile (limiter 1 from a 50 ohm source, limiter 2 with its rectifier, limiter 3 as its load, and REC0 on the pad) at 1.95 GHz, 37 levels 2 dB apart |
+| blocks_core | G_1 to G_5 and rterm: the drawn core from a 50 ohm source at the same levels, read at the pad and at each limiter output, and the share of the tile's rectifier current that reaches its sum |
+
+The rectifier tables come from the limited waveform at the bench frequency, not from a sine, and the stage tables
+from the drawn core, because the extracted wiring takes the stage gains down (doc/failures.rst, Model from leaf
+cells read the drawn core high).
+
+The model bench (`model`, tt) makes these runs, runs the model and the transistor chain from -55 to -10 dBm in 5 dB
+steps with the codes of its process, and prints the model's error in dB at the chain's own slope (row
+model_agreement). The model_law bench runs the model alone from -55 to -10 dBm in 1 dB steps against the line of the
+same process at 27 C and 3.3 V (stretch row conformance_45db). model/tb.sv is a self-checking testbench with known
+answers from tests/cases/model_params.txt (`make test` runs it through tests/model.test). `make model` builds
+build/model/sweep.vvp, which prints a sweep:
+
+    vvp build/model/sweep.vvp +params=FILE +lim=8,8,8,8,8 +slope=16 +from=-60 +to=0 +step=1
+
+Production trim
+---------------
+
+trim/trim.tcl sets the six codes from sweeps of VOUT from -60 to 0 dBm in 1 dB steps, taken at 27 C and 3.3 V. It
+looks for the knees of the staircase where the step-to-step rise drops, each placed to a fraction of a dB by how its
+drop is shared between neighbouring readings. When it finds the knees of REC0 to REC4 and their four segments lie
+within 8 to 12 dB, LIM1_CODE to LIM4_CODE bring the segments to their mean at mid-scale, and LIM5_CODE does the same
+with the segment below the knee of REC4 when that lies 3 dB or more inside the sweep, or is held at 8 with a note.
+Otherwise the stage codes are held at 8, with a note naming the knees found. SLOPE_CODE then brings the
+least-squares slope from -45 to -10 dBm to 20 mV/dB. Once a code has moved, its steps are taken by the LSB that its
+own sweeps show, held within half and one and a half times the nominal LSB. A trim makes six sweeps: four rounds of
+stage and slope codes, one of the slope code alone and a final sweep, which gives the slope reported.
+
+A sweep stops the trim, with a message that names the reading, when a level or a reading is missing or is not a
+number, when the levels are not -60 to 0 dBm in 1 dB steps, or when VOUT rises by less than 10 mV in a step from -50
+to -10 dBm. Flat ends and dips outside that window pass. tests/trim.test holds the cases: synthetic staircases with
+known stage errors, whose codes the trim recovers within one LSB, and the garbled sweeps of tests/cases/trim_*.txt.
+
+    tclsh trim/trim.tcl vvp build/model/sweep.vvp +params=FILE
+
+runs the trim on any command that prints `pin_dbm = P` and `vout_v = V` for each level and then `sweep_done = 61`,
+with `+lim=L1,L2,L3,L4,L5 +slope=S +from=-60 +to=0 +step=1` added for each sweep. `make trim` runs it on the model of
+each process at 27 C and 3.3 V, with parameters from block runs of that process (the trim bench at tt, slow_hot and
+fast_cold), and writes trim/codes.spice, which every bench includes and which picks the codes by the corner's
+process_index. The trim bench repeats the trim and prints the number of codes that differ from the file (project
+row trim_codes, zero at one corner of each process), so stale codes fail CI.
+
+On this design the model's law rises 19 to 22 mV/dB between -50 and -10 dBm with no staircase that the trim can
+read: at tt and slow it shows three knees, at fast five whose segments are 6 to 13 dB. The stage codes therefore
+stay at 8 on every process, and the trim sets the slope (doc/failures.rst, Knees too faint for the trim).
+
+Planted faults
+--------------
+
+Each fault is a patch in tests/faults/ that sign-off applies to a copy of the project; its first lines say that it
+is a deliberate test bug.
+
+| Fault | Slip | Caught by |
+|---|---|---|
+| replica_on_sum | the idle replica's output wired to SUMIN, as when a rectifier line is copied for it (spice/moult.spice) | model_agreement: the model's summer table comes from its own block run, so the chain leaves the model |
+| ztat_compensation | the ZTAT amplifier's compensation cmim drawn 2.5 um square instead of 25 um (xschem/ztat.sch) | ztat_stability (loops bench) |
+| load_length | the limiter loads drawn 45.5 um long instead of 54.5 um (layout/core.tcl) | LVS of signoff/core.toml |
+
+MOULT has no logic: its codes are static pins that drive the DAC switches through inverters inside the DAC cells.
+So there is no logic fault, no logic bench and no OpenROAD flow.
 
 Intercept against supply and temperature
 ----------------------------------------
@@ -202,15 +286,14 @@ Design files
 | spice/ | hand-written levels above the leaves: core.spice and moult.spice |
 | layout/ | the core's Magic script (core.tcl), its PCell helper (pcell.py) and the extraction's finger reduction (reduce.tcl) |
 | benches/ | ngspice decks, one a bench, and the Tcl measurement code |
-| trim/ | codes.spice, the trim codes by process |
+| model/ | the real-number model (moult.sv), its sweep top (sweep.sv) and its self-checking testbench (tb.sv) |
+| trim/ | the production trim (trim.tcl), the trim codes by process (codes.spice) and their generator (codes.tcl) |
 | signoff/ | sign-off configurations (moult.toml, core.toml), copies of the locked limits and corners, and the pending list |
 | crossed/ | the crossed-corner configuration and its results |
-| tests/ | tcltest suites, with their inputs in tests/cases/ |
-| doc/ | design_review.rst, failures.rst, and the plots with their generators (plotdata.tcl, plots.gp, layout.py, `make plots`) |
+| tests/ | tcltest suites, with their inputs in tests/cases/ and the planted faults in tests/faults/ |
+| doc/ | the datasheet, design_review.rst, failures.rst, and the plots and tables with their generators (plotdata.tcl, plots.gp, layout.py, characteristics.tcl, frequencies.tcl) |
 
 Every MOS is a 3.3 V (hv) device. The kit's MOS subcircuit fills in as, ad, ps and pd from w and ng when they are
 not given, so every MOS of the schematics is simulated with its junction areas, and the extracted core carries
 Magic's. Every npn13G2 is one Nx = 1 cell, and a larger device is several separate instances, because copies made
-with m share one mismatch draw. Long nets outside the core carry estimated wire loads as the kit's cparasitic. The
-trim codes in trim/codes.spice are mid-scale for every process and were written by hand, because the production
-trim has not run yet.
+with m share one mismatch draw. Long nets outside the core carry estimated wire loads as the kit's cparasitic.
