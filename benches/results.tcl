@@ -1,5 +1,6 @@
-# prints the results tables of the README from a sign-off run's values.csv and, for the rows on the
-# extracted core, the same rows from a run on the schematic; doc/characteristics.tcl sources it for its readers
+# prints the results tables of the README from a sign-off run's values.csv and, beside it, the rows on the
+# extracted core from a run on the schematic, or every row from a run at mid-scale codes (--untrimmed);
+# doc/characteristics.tcl sources it for its readers
 source [file join [file dirname [info script]] measure.tcl]
 
 namespace eval results {
@@ -147,19 +148,30 @@ proc results::print {argv} {
         puts "| $row$note | [bound $spec] | [dict get $spec unit] | [join $cells { | }] |"
     }
 
-    # rows on the extracted core, against the same rows on the schematic
+    # a second run beside the first: the rows on the extracted core against the schematic, or every row that
+    # both runs hold against a run at mid-scale codes
     if {[llength $argv] < 2} {
         return
     }
-    lassign [read_values [lindex $argv 1]] schematic
+    set mode schematic
+    set other [lindex $argv 1]
+    if {[lindex $argv 1] eq "--untrimmed"} {
+        set mode untrimmed
+        set other [lindex $argv 2]
+    }
+    lassign [read_values $other] second
+    set names [expr {$mode eq "schematic" ? {schematic extracted} : {mid-scale trimmed}}]
     puts ""
-    puts "| Row | Netlist | [join $corners { | }] |"
+    puts "| Row | [expr {$mode eq "schematic" ? "Netlist" : "Codes"}] | [join $corners { | }] |"
     puts "|---|---|[string repeat ---| [llength $corners]]"
     foreach row $order {
-        if {![string match "*(extracted)*" [dict get $limits $row about]]} {
+        if {$mode eq "schematic" && ![string match "*(extracted)*" [dict get $limits $row about]]} {
             continue
         }
-        foreach {name run} [list schematic $schematic extracted $values] {
+        if {$mode eq "untrimmed" && [lsearch -glob [dict keys $second] $row,*] < 0} {
+            continue
+        }
+        foreach name $names run [list $second $values] {
             set cells {}
             foreach corner $corners {
                 lappend cells [cell $run $row $corner]

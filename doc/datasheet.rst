@@ -272,9 +272,60 @@ The trim sets the five stage gain codes and the slope code for each process, and
 pins. The benches take the codes of each process from trim/codes.spice through the corner's process_index
 (0 typical, 1 slow, 2 fast).
 
-<<trim>>
+The production trim (trim/trim.tcl) runs at 27 C and 3.3 V on sweeps of VOUT from -60 to 0 dBm in 1 dB steps. It
+locates the knees of the staircase, where the step-to-step rise drops. When it finds the knees of REC0 to REC4 and
+their segments lie within 8 to 12 dB, it steps LIM1_CODE to LIM4_CODE until the segments are equal, and sets
+LIM5_CODE from the law below the last knee or holds it at mid-scale with the reason written. It then steps
+SLOPE_CODE until the least-squares slope from -45 to -10 dBm is 20 mV/dB. It runs four rounds of stage and slope
+codes, one of the slope code alone and a final sweep. A missing or non-numeric reading, a sweep of the wrong length
+or levels, or a rise under 10 mV in a 1 dB step from -50 to -10 dBm stops it with a message, while flat ends and
+dips outside that window pass.
 
-<<codes>>
+In verification the trim runs on the real-number model of each process, with the model's tables taken from block
+runs at 27 C and 3.3 V of that process (``make trim``). On this design the law has no staircase that the trim can
+read: the model shows three knees at tt and slow, and at fast five knees whose segments are 6 to 13 dB. The trim
+therefore holds every stage code at mid-scale, writes that down, and sets the slope code.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 12 12 12 12 12 14 20
+
+   * - Process
+     - LIM1
+     - LIM2
+     - LIM3
+     - LIM4
+     - LIM5
+     - SLOPE
+     - Model slope (mV/dB)
+   * - typical
+     - 8
+     - 8
+     - 8
+     - 8
+     - 8
+     - 14
+     - 19.99
+   * - slow
+     - 8
+     - 8
+     - 8
+     - 8
+     - 8
+     - 14
+     - 19.94
+   * - fast
+     - 8
+     - 8
+     - 8
+     - 8
+     - 8
+     - 15
+     - 20.09
+
+The codes come from ``make trim`` on the sources of commit f4dd392, which holds the trim/codes.spice it wrote.
+The trim bench of every CI run repeats the trim at tt, slow_hot and fast_cold and counts the codes that differ
+(row trim_codes).
 
 Layout
 ------
