@@ -215,10 +215,12 @@ Slow-corner sweeps spent their time factoring the matrix
    fill-ins and ran the sweep in 379 s with the same levels to the last digit, but lost the operating point at
    fast_cold and on three of the ten mismatch samples at tt; a 1 Tohm shunt on every node mended fast_cold and one
    of the samples, not the other two. Sparse with
-   pivtol = 1e-20 and pivrel = 1e-6 keeps 5,168 fill-ins, finds those operating points, and runs the sweep in 430 s
-   at slow_cold and 435 s at fast_cold, again with the same levels to the last digit (`signoff sim
-   signoff/moult.toml slope` on commit 29fe99e with the options changed). Every configuration now sets these
-   thresholds.
+   pivtol = 1e-20 and pivrel = 1e-6 kept 5,168 fill-ins and ran the sweep in 430 s at slow_cold and 435 s at
+   fast_cold, with the same levels to the last digit (`signoff sim signoff/moult.toml slope` on commit 29fe99e with
+   the options changed), but the s11 bench's operating point at fast_cold failed under it, as it now does under
+   the default thresholds since the replica change. pivtol = 1e-20 alone keeps 5,785 fill-ins, a 2 ns run at
+   slow_cold takes 29 s against 124 s, and the s11 operating point at fast_cold and those of the three mismatch
+   samples converge. Every configuration now sets it.
 
 Operating point of 32 slope DACs
    The model's first DAC deck held one slope DAC at each code, and its operating point ran for minutes in dynamic
