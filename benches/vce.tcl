@@ -32,8 +32,6 @@ set deck "moult vce over every npn13g2
 .include $env(SIGNOFF_NETLIST)
 .include [file join $root benches dut.spice]
 vdd vdd 0 {vdd}
-* a 1 Tohm shunt on every node lets the operating point converge at slow_cold and 3.6 V; it carries 4 pA at most
-.option rshunt=1e12
 vlow low 0 pwl(0 0 10n 0 10.1n 0.2 25n 0.2 25.1n 0)
 vhigh high 0 pwl(0 0 25n 0 25.1n 0.2 40n 0.2 40.1n 0.0063 55n 0.0063 55.1n 0.2 70n 0.2 70.1n 0.0063 85n 0.0063)
 brf src 0 v = v(low) * sin(6.2831853 * 0.7e9 * time) + v(high) * sin(6.2831853 * 1.95e9 * time)

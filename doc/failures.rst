@@ -218,9 +218,18 @@ Slow-corner sweeps spent their time factoring the matrix
    pivtol = 1e-20 and pivrel = 1e-6 kept 5,168 fill-ins and ran the sweep in 430 s at slow_cold and 435 s at
    fast_cold, with the same levels to the last digit (`signoff sim signoff/moult.toml slope` on commit 29fe99e with
    the options changed), but the s11 bench's operating point at fast_cold failed under it, as it now does under
-   the default thresholds since the replica change. pivtol = 1e-20 alone keeps 5,785 fill-ins, a 2 ns run at
-   slow_cold takes 29 s against 124 s, and the s11 operating point at fast_cold and those of the three mismatch
-   samples converge. Every configuration now sets it.
+   the default thresholds since the replica change. pivtol = 1e-20 alone keeps 5,785 fill-ins, and a 2 ns run at
+   slow_cold takes 29 s against 124 s.
+
+Operating point at fast_cold lost after the replica change
+   With four replica sinks, the whole macro's operating point at fast_cold failed in the law and slope benches of
+   a CI run (gmin stepping, source stepping and the transient operating point), and the s11 bench's failed under
+   the default pivot thresholds too. The kit's npn13G2 self-heating turns the first Newton steps into NaN, and
+   which start recovers changes with small changes of the circuit and the options. A shunt on every node of 1 Tohm
+   or 300 Gohm did not help and one of 100 Gohm left s11 failing; 30 Gohm (0.12 nA at 3.6 V) lets every bench's
+   operating point converge at every corner, the ten mismatch samples at tt and the vce bench's at 3.6 V included
+   (operating points of each bench's deck from the run at mid-scale codes). Every configuration now sets pivtol =
+   1e-20 and rshunt = 3e10, and the vce bench's own 1 Tohm shunt is gone.
 
 Operating point of 32 slope DACs
    The model's first DAC deck held one slope DAC at each code, and its operating point ran for minutes in dynamic

@@ -256,10 +256,19 @@ main job, a transfer sweep at tt printed as VOUT against input power:
     bash .ci/run
     make sweep
 
-`.ci/run` netlists every schematic, draws and extracts the core (`make netlists layout`), runs the Tcl tests (`make
-test`), runs `signoff run signoff/core.toml` and `signoff run signoff/moult.toml` whole, prints `signoff/pending`
-and fails on SIGNOFF FAIL or ERROR from either. `make plots` redraws the committed plots from the last sign-off run
-and the drawn core.
+`.ci/run` netlists every schematic, draws and extracts the core (`make netlists layout`), runs the Tcl tests and
+the model's testbench (`make test`), runs `signoff run signoff/core.toml` and `signoff run signoff/moult.toml`
+whole, prints `signoff/pending` and fails on SIGNOFF FAIL or ERROR from either. Other targets:
+
+| Target | Does |
+|---|---|
+| `make model` | builds the model's sweep top into build/model/sweep.vvp |
+| `make trim` | runs the production trim on the model of each process and writes trim/codes.spice |
+| `make frequencies` | runs the slope bench at tt at 0.7, 1.95 and 2.7 GHz and prints slope and intercept |
+| `make plots` | redraws the committed plots from the last sign-off run, and the drawn core |
+| `make characteristics` | writes doc/characteristics.rst, the datasheet's table, from the last sign-off run |
+| `make crossed` | runs the crossed corners (crossed/README.rst) |
+| `make schematic-figures` | runs the extracted rows again on the schematic |
 
 Ports
 -----
