@@ -157,9 +157,180 @@ run, the value nearest its limit and where that value was found. The Source colu
 whole-macro benches (law, slope, intercept, step, ripple, s11, supply and startup) run the drawn core from its
 extraction, with the bias, DAC, summer, filter and follower cells on their schematics. The limiter, loops,
 startup_slow and vce benches run leaf cells on their schematics, and the model rows run the real-number model.
-Stretch rows are printed and gate nothing. The table comes from the sign-off run <<run>>.
+Stretch rows are printed and gate nothing. The table comes from the sign-off run of commit 30fee1c (``bash .ci/run`` in a clean clone).
 
-.. include:: characteristics.rst
+.. list-table::
+   :header-rows: 1
+   :widths: 22 14 8 14 14 14 14
+
+   * - Row
+     - Limit
+     - Unit
+     - tt
+     - slow_cold
+     - slow_hot
+     - fast_cold
+   * - conformance
+     - >= -1.5, <= 1.5
+     - dB
+     - -0.32 to 0.195
+     - -0.726 to -0.19
+     - -1.211 to -0.375
+     - -0.742 to -0.048
+   * - slope
+     - >= 19.0, <= 21.0
+     - mV/dB
+     - 19.86
+     - 19.96
+     - 19.98
+     - 20.3
+   * - slope_mismatch
+     - >= 19.0, <= 21.0
+     - mV/dB
+     - 18.72 to 20.13
+     -  
+     -  
+     -  
+   * - function_tt
+     - >= 50, <= 150
+     - mV
+     - 92.16 to 102.1
+     -  
+     -  
+     -  
+   * - function
+     - >= 50, <= 150
+     - mV
+     - 92.16 to 102.1
+     - 93.45 to 102.4
+     - 91.28 to 108.2
+     - 94.7 to 103.7
+   * - response_rise
+     - <= 4.0
+     - ns
+     - 2.025
+     - 2.232
+     - 2.947
+     - 1.429
+   * - response_fall
+     - <= 4.0
+     - ns
+     - 2.153
+     - 2.298
+     - 3.245
+     - 1.596
+   * - response_rise_fast (stretch)
+     - <= 2.2
+     - ns
+     - 2.025
+     - 2.232
+     - 2.947
+     - 1.429
+   * - response_fall_fast (stretch)
+     - <= 2.2
+     - ns
+     - 2.153
+     - 2.298
+     - 3.245
+     - 1.596
+   * - ripple
+     - <= 20
+     - mV
+     - 8.097 to 13.14
+     - 9.63 to 13.95
+     - 3.5 to 10.41
+     - 14.03 to 15.9
+   * - s11
+     - <= -10
+     - dB
+     - -18.38
+     - -17.45
+     - -12.94
+     - -13.16
+   * - vce
+     - <= 1.5
+     - V
+     - 1.254
+     - 1.268
+     - 1.141
+     - 1.337
+   * - supply_current
+     - <= 30
+     - mA
+     - 16.07 to 18.56
+     -  
+     -  
+     -  
+   * - startup
+     - >= 0.95, <= 1.05
+     -  
+     - 1
+     - 1
+     - 1
+     - 1
+   * - follower_stability
+     - >= 45
+     - deg
+     - 92.98
+     - 86.27
+     - 103.8
+     - 82.09
+   * - ztat_stability
+     - >= 45
+     - deg
+     - 60.87
+     - 62.86
+     - 61.62
+     - 61.83
+   * - model_agreement
+     - >= -0.5, <= 0.5
+     - dB
+     - -0.0482 to 0.3841
+     -  
+     -  
+     -  
+   * - conformance_45db (stretch)
+     - >= -1.0, <= 1.0
+     - dB
+     - -0.2501 to 0.2605
+     - -0.5544 to -0.1358
+     - -3.17 to -0.9802
+     - -0.8756 to 0.0366
+   * - intercept_balance
+     - >= -0.25, <= 0.25
+     - dB
+     - 0.238
+     -  
+     -  
+     -  
+   * - startup_slow
+     - >= 0.95, <= 1.05
+     -  
+     - 1
+     - 1
+     - 1
+     - 1
+   * - limiter_drift
+     - >= -0.1, <= 0.1
+     - dB
+     - 0
+     - -0.1046
+     - -0.0854
+     - -0.1568
+   * - step_settle
+     - <= 0.1
+     - dB
+     - 0.028 to 0.046
+     - 0.05 to 0.06
+     - 0.407 to 0.461
+     - 0.02 to 0.118
+   * - trim_codes
+     - <= 0
+     -  
+     - 0
+     -  
+     - 0
+     - 0
 
 Transfer function
 -----------------
@@ -200,8 +371,9 @@ an intercept of -69.7 dBm, from these levels:
 Supply and temperature
 ----------------------
 
-Every figure in this table was taken on the extracted core at mid-scale codes. The supply runs are
-``signoff sim signoff/moult.toml law --corner tt --at vdd=3.0,3.6`` on commit b23479f.
+Every figure in this table was taken on the extracted core with the trimmed codes. The supply runs are
+``signoff sim signoff/moult.toml law --corner tt --at vdd=3.0,3.6`` on commit 30fee1c, and the temperature figures
+come from the intercept bench and the slope bench of the CI run named above.
 
 .. list-table::
    :header-rows: 1
@@ -211,34 +383,33 @@ Every figure in this table was taken on the extracted core at mid-scale codes. T
      - Effect
      - Run
    * - VDD from 3.3 to 3.0 V, tt, 27 C
-     - VOUT 2.7 to 3.3 mV lower at every level from -45 to -10 dBm (-0.13 to -0.16 dB)
+     - VOUT 2.9 to 3.5 mV lower at every level from -45 to -10 dBm (-0.15 to -0.18 dB)
      - law bench, supply runs
    * - VDD from 3.3 to 3.6 V, tt, 27 C
-     - VOUT 2.5 to 3.2 mV higher at every level (+0.13 to +0.16 dB)
+     - VOUT 2.7 to 3.4 mV higher at every level (+0.14 to +0.17 dB)
      - law bench, supply runs
    * - 27 to -40 C, tt, 3.3 V
-     - VOUT 8.5 mV lower on average from -45 to -15 dBm (-0.42 dB)
-     - intercept bench, CI run of b23479f
+     - VOUT moves by -8.9 mV on average from -45 to -15 dBm (-0.45 dB)
+     - intercept bench, CI run
    * - 27 to 125 C, tt, 3.3 V
-     - VOUT 0.2 mV lower on average from -45 to -15 dBm (-0.01 dB)
-     - intercept bench, CI run of b23479f
+     - VOUT moves by +0.6 mV on average from -45 to -15 dBm (+0.03 dB)
+     - intercept bench, CI run
    * - -40 to 125 C, ss with wcs passives, 3.0 V
-     - slope 20.24 mV/dB at -40 C and 20.25 mV/dB at 125 C
-     - slope bench at slow_cold and slow_hot, CI run of b23479f
+     - slope 19.96 mV/dB at -40 C and 19.98 mV/dB at 125 C
+     - slope bench at slow_cold and slow_hot, CI run
 
-The supply moves the intercept by about 0.5 dB/V (10 mV/V at VOUT), evenly over the range. At either end of the
-supply range the shift varies by at most 0.7 mV from level to level, which bounds the change of the fitted slope
-to 0.03 mV/dB. In the CI run the intercept current gives 0.326 mV/K on Rsum. The intercept bench fits
-0.276 mV/K as the coefficient that would put both temperature ends level at tt. The coefficient is set above that
-fit, because the hot end of the slow corners reads lower than tt's, and its row (intercept_balance) reads 0.20 dB.
+The supply moves the intercept by about 0.5 dB/V (10 to 11 mV/V at VOUT), and the slope by 0.02 mV/dB between 3.0
+and 3.6 V. In the CI run the intercept current gives 0.326 mV/K on Rsum. The intercept bench fits 0.268 mV/K as the
+coefficient that would put both temperature ends level at tt, and its row (intercept_balance) reads 0.24 dB. The
+coefficient is set above that fit, because the hot end of the slow corners reads lower than tt's.
 
 Frequency
 ---------
 
 The law rows are judged at 1.95 GHz. Across the band the slope falls and the intercept rises with frequency. The
-table gives the transfer sweep at tt on the extracted core with mid-scale codes, from ``make frequencies`` on commit
-29fe99e, which runs the slope bench with ``--at frf=0.7g,1.95g,2.7g``. At 1.95 GHz it repeats the levels of the CI
-run. At 0.7 GHz the slope is above the 21 mV/dB that the slope row allows at 1.95 GHz.
+table gives the transfer sweep at tt on the extracted core with the trimmed codes, from ``make frequencies`` on
+commit 30fee1c, which runs the slope bench with ``--at frf=0.7g,1.95g,2.7g``. The intercept is the input power at
+which the fitted line crosses 0 V.
 
 .. list-table::
    :header-rows: 1
@@ -250,20 +421,20 @@ run. At 0.7 GHz the slope is above the 21 mV/dB that the slope row allows at 1.9
      - VOUT at -45 dBm (V)
      - VOUT at -10 dBm (V)
    * - 0.7
-     - 21.35
-     - -70.1
-     - 0.5334
-     - 1.2775
+     - 20.98
+     - -76.5
+     - 0.6586
+     - 1.3894
    * - 1.95
-     - 20.19
-     - -69.7
-     - 0.4951
-     - 1.1995
+     - 19.86
+     - -76.5
+     - 0.6207
+     - 1.3132
    * - 2.7
-     - 19.79
-     - -68.4
-     - 0.4589
-     - 1.1493
+     - 19.48
+     - -75.2
+     - 0.5843
+     - 1.2641
 
 Trim
 ----
@@ -351,68 +522,60 @@ of extracted wiring. Its own row, the rise of the summed rectifier current from 
 Plots
 -----
 
-The plots are drawn by ``make plots`` from the sign-off run <<run>>. Every curve comes from the extracted core, with
+The plots are drawn by ``make plots`` from the sign-off run of commit 30fee1c (``bash .ci/run`` in a clean clone). Every curve comes from the extracted core, with
 the other cells on their schematics.
 
 .. figure:: transfer.png
 
-   VOUT against input power at 1.95 GHz at the four corners (law bench, extracted core, run <<run>>).
+   VOUT against input power at 1.95 GHz at the four corners (law bench, extracted core, run of commit 30fee1c (``bash .ci/run`` in a clean clone)).
 
 .. figure:: law_error.png
 
    Law error against the 27 C, 3.3 V line of the same process, with the conformance limit of 1.5 dB (law bench,
-   extracted core, run <<run>>).
+   extracted core, run of commit 30fee1c (``bash .ci/run`` in a clean clone)).
 
 .. figure:: step.png
 
    VOUT for a -40 to -10 dBm step at 1.95 GHz and for the step back, in ns from each input edge (step bench,
-   extracted core, run <<run>>).
+   extracted core, run of commit 30fee1c (``bash .ci/run`` in a clean clone)).
 
 .. figure:: ripple.png
 
    Peak-to-peak ripple of VOUT at 0.7 GHz at each level, with the 20 mV limit (ripple bench, extracted core,
-   run <<run>>).
+   run of commit 30fee1c (``bash .ci/run`` in a clean clone)).
 
 .. figure:: s11.png
 
    S11 from 0.7 to 2.7 GHz at the die pad with a 100 fF pad, with the -10 dB limit (s11 bench, extracted core,
-   run <<run>>).
+   run of commit 30fee1c (``bash .ci/run`` in a clean clone)).
 
 Open items
 ----------
 
-These rows of signoff/pending are still open.
+These items of signoff/pending are still open, each with its reason there.
 
 .. list-table::
    :header-rows: 1
    :widths: 22 78
 
-   * - Row
+   * - Item
      - Reason
    * - limiter_drift
-     - The loaded limiter tile drifts -0.157 dB at fast_cold and -0.105 dB at slow_cold against 27 C, past its
-       budget of 0.1 dB a stage (schematic). At -40 C the npn13G2 emitter resistance alone takes about -0.11 dB a
-       stage, and bcs passives and HBT make it worse.
+     - The loaded limiter tile drifts past its budget of 0.1 dB a stage against 27 C at fast_cold and slow_cold
+       (schematic). At -40 C the npn13G2 emitter resistance alone takes about -0.11 dB a stage.
    * - step_settle
-     - At slow_hot VOUT is still 0.457 dB from its final value 10 ns after the rise and 0.675 dB after the fall,
-       past the 0.1 dB of the row (extracted core). The cause is not traced. The Sallen-Key filter, slowest there,
-       is the first suspect.
-   * - model_agreement
-     - The real-number model and its bench are not built yet.
-   * - model
-     - The real-number model with its testbench, and the benches model and model_law, are not built yet. The
-       model must carry the 50 ohm source and the termination divider.
-   * - trim
-     - The production trim, its tests and its bench are not built yet, so the codes are mid-scale for every
-       process.
-   * - faults
-     - The planted faults, two in circuits and one in the layout, are not built yet.
+     - At slow_hot VOUT is still more than 0.1 dB from its final value 10 ns after each step (extracted core). The
+       cause is not traced, and the Sallen-Key filter, slowest there, is the first suspect.
+   * - slope_mismatch
+     - Over ten fixed-seed mismatch samples at tt the slope reads 18.72 to 20.13 mV/dB with the trimmed codes, one
+       sample below 19 mV/dB. At mid-scale codes, 0.4 mV/dB higher, every sample met the row.
    * - conformance-margin
-     - The law meets the conformance limit at every corner, but reads down to -1.04 dB at slow_hot on the
-       extracted core, a margin of 0.46 dB against the 0.5 dB aimed for before the trim. One intercept coefficient
-       cannot follow both the tt ends and the slow corners, whose wcs resistors and 3.0 V supply take the hot end
-       about 0.6 dB lower.
+     - The law meets the conformance limit at every corner, but its margin at slow_hot is short of the 0.5 dB
+       aimed for, because one intercept coefficient cannot follow both the tt ends and the slow corners.
    * - crossed-op
-     - At the crossing ff_hot_high_wcs (fast MOS, wcs passives and HBT, 125 C, 3.6 V), outside the sign-off
-       corners, the whole macro finds no operating point in the startup, s11 and slope benches. No missing bias
-       state has been shown.
+     - At the crossing ff_hot_high_wcs, outside the sign-off corners, the whole macro finds no operating point.
+   * - trim-stage-codes
+     - The trim holds every stage code at mid-scale, because the law shows no staircase that it can read, and it
+       sets SLOPE_CODE alone.
+   * - ci-time
+     - The CI run takes longer than the 60 minutes aimed for on 8 cores.

@@ -55,7 +55,7 @@ and vce benches.
      - The rectifier tables come from transient runs of the loaded limiter tile at 1.95 GHz, so they hold the
        limited waveform, and the stage tables from the drawn core at the same levels. The codes in
        trim/codes.spice were written by make trim after the model agreement row was met at tt.
-     - model bench (model_agreement at tt, MODEL_AGREEMENT in the CI run), trim bench (trim_codes, no stale code at
+     - model bench (model_agreement at tt, -0.05 to +0.38 dB in the CI run), trim bench (trim_codes, no stale code at
        tt, slow_hot and fast_cold), and the slope rows on the transistors with the trimmed codes.
    * - R7
      - Six idling rectifiers put VOUT at 1.78 V at -10 dBm, above what the output passes at 3.0 V.

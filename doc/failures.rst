@@ -225,8 +225,8 @@ Operating point at fast_cold lost after the replica change
    With four replica sinks, the whole macro's operating point at fast_cold failed in the law and slope benches of
    a CI run (gmin stepping, source stepping and the transient operating point), and the s11 bench's failed under
    the default pivot thresholds too. The kit's npn13G2 self-heating turns the first Newton steps into NaN, and
-   which start recovers changes with small changes of the circuit and the options. A shunt on every node of 1 Tohm
-   or 300 Gohm did not help and one of 100 Gohm left s11 failing; 30 Gohm (0.12 nA at 3.6 V) lets every bench's
+   which start recovers changes with small changes of the circuit and the options. A shunt of 300 Gohm on every node
+   left the law, slope, step and ripple benches failing there and one of 100 Gohm the s11 bench; 30 Gohm (0.12 nA at 3.6 V) lets every bench's
    operating point converge at every corner, the ten mismatch samples at tt and the vce bench's at 3.6 V included
    (operating points of each bench's deck from the run at mid-scale codes). Every configuration now sets pivtol =
    1e-20 and rshunt = 3e10, and the vce bench's own 1 Tohm shunt is gone.
@@ -271,3 +271,9 @@ Knees too faint for the trim
    limiting level, which the rectifiers follow, so two codes on LIM3 raise the law by 3.0 to 4.8 mV at every
    level, and the shape of the law changes by under 0.1 dB. The trim now holds LIM1_CODE to LIM5_CODE at mid-scale when it
    cannot find the five knees, writes that down, and still trims SLOPE_CODE.
+
+Slope over mismatch below the limit after the trim
+   At mid-scale codes the ten mismatch samples at tt read 19.11 to 20.53 mV/dB around a nominal 20.25 mV/dB. The trim
+   sets SLOPE_CODE 14 at tt for 20.0 mV/dB on the model, the transistors then read 19.86 mV/dB, and in the CI run of
+   commit 30fee1c the samples read 18.72 to 20.13 mV/dB, sample 4 below the 19 mV/dB limit. That sample lies 1.14
+   mV/dB below the nominal slope, so it would miss even at exactly 20.0 mV/dB. The row stands on the pending list.

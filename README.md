@@ -26,53 +26,79 @@ VBG -> ztat (VBG across rsil) -> slope_dac (SLOPE_CODE) -> SB/SC (rectifier tail
 Results
 -------
 
-The table gives every row of the specification and the project's own rows at the four sign-off corners. Every figure
-comes from the sign-off run of `.ci/run` named under the table (`signoff run signoff/moult.toml`, report in
-`build/signoff/moult/spec/`), and the table was printed from that run's `values.csv` by `tclsh benches/results.tcl`,
-all but the vce row, which comes from a later run named below the table. Where a bench prints a figure at several
-levels or samples, the cell gives its range. Rows on the model print nothing yet, because the model is not built.
+The table gives every row of the specification and the project's own rows at the four sign-off corners, with the
+codes of trim/codes.spice: every stage code at 8, and SLOPE_CODE 14 at typical and slow process and 15 at fast. Every
+figure comes from the sign-off run of `.ci/run` named under the table (`signoff run signoff/moult.toml`, report in
+`build/signoff/moult/spec/`), read from the figures that each run of that folder printed.
+Where a bench prints a figure at several levels or samples, the cell gives its range.
 
 The whole-macro benches (law, slope, intercept, step, ripple, s11, supply and startup) simulate the drawn core from
-its extraction, with the bias, DAC, summer, filter and follower cells on their schematics. The limiter, loops and
-startup_slow benches run leaf cells on their schematics, and vce runs every leaf on its schematic at 3.6 V.
+its extraction, with the bias, DAC, summer, filter and follower cells on their schematics. The model benches (model,
+model_law and trim) run the real-number model on tables from block runs, and the model bench also runs the chain
+with the extracted core. The limiter, loops and startup_slow benches run leaf cells on their schematics, and vce runs
+every leaf on its schematic at 3.6 V.
 
 | Row | Limit | Unit | tt | slow_cold | slow_hot | fast_cold |
 |---|---|---|---|---|---|---|
-| conformance | >= -1.5, <= 1.5 | dB | -0.325 to 0.197 | -0.637 to -0.156 | -1.044 to -0.427 | -0.733 to -0.053 |
-| slope | >= 19.0, <= 21.0 | mV/dB | 20.19 | 20.24 | 20.25 | 20.63 |
-| slope_mismatch | >= 19.0, <= 21.0 | mV/dB | 19.07 to 20.44 |  |  |  |
-| function_tt | >= 50, <= 150 | mV | 93.73 to 104.2 |  |  |  |
-| function | >= 50, <= 150 | mV | 93.73 to 104.2 | 94.94 to 103.8 | 92.7 to 106.9 | 96.35 to 105.4 |
-| response_rise | <= 4.0 | ns | 2.06 | 2.277 | 2.949 | 1.463 |
-| response_fall | <= 4.0 | ns | 2.224 | 2.384 | 3.408 | 1.647 |
-| response_rise_fast (stretch) | <= 2.2 | ns | 2.06 | 2.277 | 2.949 | 1.463 |
-| response_fall_fast (stretch) | <= 2.2 | ns | 2.224 | 2.384 | 3.408 | 1.647 |
-| ripple | <= 20 | mV | 7.847 to 13.26 | 9.489 to 14.05 | 2.987 to 10.32 | 14.14 to 16.15 |
+| conformance | >= -1.5, <= 1.5 | dB | -0.32 to 0.195 | -0.726 to -0.19 | -1.211 to -0.375 | -0.742 to -0.048 |
+| slope | >= 19.0, <= 21.0 | mV/dB | 19.86 | 19.96 | 19.98 | 20.3 |
+| slope_mismatch | >= 19.0, <= 21.0 | mV/dB | 18.72 to 20.13 |  |  |  |
+| function_tt | >= 50, <= 150 | mV | 92.16 to 102.1 |  |  |  |
+| function | >= 50, <= 150 | mV | 92.16 to 102.1 | 93.45 to 102.4 | 91.28 to 108.2 | 94.7 to 103.7 |
+| response_rise | <= 4.0 | ns | 2.025 | 2.232 | 2.947 | 1.429 |
+| response_fall | <= 4.0 | ns | 2.153 | 2.298 | 3.245 | 1.596 |
+| response_rise_fast (stretch) | <= 2.2 | ns | 2.025 | 2.232 | 2.947 | 1.429 |
+| response_fall_fast (stretch) | <= 2.2 | ns | 2.153 | 2.298 | 3.245 | 1.596 |
+| ripple | <= 20 | mV | 8.097 to 13.14 | 9.63 to 13.95 | 3.5 to 10.41 | 14.03 to 15.9 |
 | s11 | <= -10 | dB | -18.38 | -17.45 | -12.94 | -13.16 |
-| vce | <= 1.5 | V | 1.259 | 1.275 | 1.148 | 1.343 |
-| supply_current | <= 30 | mA | 16.09 to 18.59 |  |  |  |
+| vce | <= 1.5 | V | 1.254 | 1.268 | 1.141 | 1.337 |
+| supply_current | <= 30 | mA | 16.07 to 18.56 |  |  |  |
 | startup | >= 0.95, <= 1.05 |  | 1 | 1 | 1 | 1 |
-| follower_stability | >= 45 | deg | 96.67 | 87.02 | 111.1 | 84.02 |
-| ztat_stability | >= 45 | deg | 60.87 | 62.86 | 61.62 | 61.84 |
-| intercept_balance | >= -0.25, <= 0.25 | dB | 0.203 |  |  |  |
+| follower_stability | >= 45 | deg | 92.98 | 86.27 | 103.8 | 82.09 |
+| ztat_stability | >= 45 | deg | 60.87 | 62.86 | 61.62 | 61.83 |
+| model_agreement | >= -0.5, <= 0.5 | dB | -0.0482 to 0.3841 |  |  |  |
+| conformance_45db (stretch) | >= -1.0, <= 1.0 | dB | -0.2501 to 0.2605 | -0.5544 to -0.1358 | -3.17 to -0.9802 | -0.8756 to 0.0366 |
+| intercept_balance | >= -0.25, <= 0.25 | dB | 0.238 |  |  |  |
 | startup_slow | >= 0.95, <= 1.05 |  | 1 | 1 | 1 | 1 |
-| limiter_drift | >= -0.1, <= 0.1 | dB | 0 | -0.1049 | -0.08494 | -0.157 |
-| step_settle | <= 0.1 | dB | 0.013 to 0.064 | 0.061 to 0.075 | 0.45 to 0.626 | 0.047 to 0.095 |
+| limiter_drift | >= -0.1, <= 0.1 | dB | 0 | -0.1046 | -0.0854 | -0.1568 |
+| step_settle | <= 0.1 | dB | 0.028 to 0.046 | 0.05 to 0.06 | 0.407 to 0.461 | 0.02 to 0.118 |
+| trim_codes | <= 0 |  | 0 |  | 0 | 0 |
 
-Run: `bash .ci/run` in a clean clone of commit b23479f on 2026-12-20. Its verdict was SIGNOFF FAIL, for one miss
-outside `signoff/pending`: the vce bench's operating point did not converge at slow_cold and 3.6 V, so vce had no
-value there. The bench's deck now puts a 1 Tohm shunt on every node, and the vce row above comes from `signoff sim
-signoff/moult.toml vce` over the four corners on commit b07ff93, the commit that adds it, which reads the other
-three corners as the CI run did; every other figure is from the CI run. The rows limiter_drift (loaded limiter tile
-gain against 27 C, 0.1 dB budget a stage), startup_slow (10 ms supply ramp), step_settle (settling from 10 ns after
-the step) and intercept_balance (tilt of the law between -40 and 125 C at tt) are the project's own. slope_mismatch
-is ten fixed-seed mismatch samples at tt, and vce is taken at 3.6 V at every corner.
+Run: `bash .ci/run` in a clean clone of commit 30fee1c on 2026-12-20, with an empty HOME. Its macro verdict was SIGNOFF FAIL, on one row that was not yet on the pending
+list: slope_mismatch, whose sample 4 reads 18.72 mV/dB with the trimmed codes (doc/failures.rst, Slope over mismatch
+below the limit after the trim). The row stands on the pending list now; no clean-clone run of the commit that adds
+it was made. Its fault check and the core's configuration had not finished when this was written. The rows
+limiter_drift (loaded limiter tile gain against 27 C, 0.1 dB budget a stage), startup_slow (10 ms supply ramp),
+step_settle (settling from 10 ns after the step), intercept_balance (tilt of the law between -40 and 125 C at tt)
+and trim_codes (codes of the trim that differ from trim/codes.spice) are the project's own. slope_mismatch is ten
+fixed-seed mismatch samples at tt, and vce is taken at 3.6 V at every corner. Rows that are not met are listed with
+their reasons in `signoff/pending`, which CI prints.
 
-Rows that are not met, and parts not built yet, are listed with their reasons in `signoff/pending`, which CI
-prints. The codes are mid-scale for every process, so these figures are untrimmed.
+The same rows at mid-scale codes (every code at 8 and SLOPE_CODE at 16), before the trim, from `signoff run
+signoff/moult.toml --only spec` on the sources of commit f4dd392 with trim/codes.spice at mid-scale and the solver
+options `pivtol=1e-20 pivrel=1e-6`: under those options the whole macro found no operating point at fast_cold, so
+that column is empty (doc/failures.rst, Operating point at fast_cold lost after the replica change). The trim changes
+SLOPE_CODE alone, which scales the rectifier currents, so the rows that do not follow the slope differ little.
 
-The law at the four corners from the same run (bench law, extracted core), drawn by `make plots`, which needs
-gnuplot (Debian's gnuplot-nox):
+| Row | tt | slow_cold | slow_hot | fast_cold |
+|---|---|---|---|---|
+| conformance | -0.32 to 0.195 | -0.713 to -0.182 | -1.242 to -0.417 | |
+| slope | 20.25 | 20.34 | 20.35 | |
+| slope_mismatch | 19.11 to 20.53 |  |  |  |
+| function | 93.96 to 104.1 | 95.24 to 104.4 | 92.99 to 110.3 | |
+| response_rise | 2.028 | 2.237 | 2.952 | |
+| response_fall | 2.153 | 2.3 | 3.24 | |
+| ripple | 8.39 to 13.43 | 9.915 to 14.14 | 3.658 to 10.67 | |
+| s11 | -18.38 | -17.45 | -12.94 | |
+| vce | 1.256 | 1.27 | 1.143 | |
+| supply_current | 16.18 to 18.71 |  |  |  |
+| startup | 1 | 1 | 1 | |
+| follower_stability | 92.74 | 86.17 | 103.6 | 81.92 |
+| ztat_stability | 60.87 | 62.86 | 61.62 | 61.84 |
+| step_settle | 0.027 to 0.048 | 0.052 to 0.059 | 0.413 to 0.458 | |
+
+The law at the four corners from the CI run (bench law, extracted core), drawn by `make plots`, which needs gnuplot
+(Debian's gnuplot-nox):
 
 ![VOUT against input power](doc/transfer.png)
 
@@ -82,14 +108,14 @@ The transfer curve at tt from the same run (bench slope, extracted core):
 
 | Pin (dBm) | VOUT (V) |
 |---|---|
-| -45 | 0.4951 |
-| -40 | 0.5990 |
-| -35 | 0.7031 |
-| -30 | 0.8048 |
-| -25 | 0.9072 |
-| -20 | 1.0073 |
-| -15 | 1.1058 |
-| -10 | 1.1995 |
+| -45 | 0.6207 |
+| -40 | 0.7225 |
+| -35 | 0.8246 |
+| -30 | 0.9247 |
+| -25 | 1.0255 |
+| -20 | 1.1242 |
+| -15 | 1.2210 |
+| -10 | 1.3132 |
 
 Real-number model
 -----------------
@@ -178,17 +204,20 @@ So there is no logic fault, no logic bench and no OpenROAD flow.
 Intercept against supply and temperature
 ----------------------------------------
 
-Both from the extracted core at tt. Against supply, from `signoff sim signoff/moult.toml law --corner tt --at
-vdd=3.0,3.6` on commit b23479f: at 3.0 V every level from -45 to -10 dBm reads 2.7 to 3.3 mV below the 3.3 V
-sweep (-0.13 to -0.16 dB), and at 3.6 V 2.5 to 3.2 mV above it (+0.13 to +0.16 dB), so the intercept moves about
-0.5 dB/V (10 mV/V at VOUT), evenly over the range.
+Both from the extracted core at tt with the trimmed codes. Against supply, from `signoff sim signoff/moult.toml law
+--corner tt --at vdd=3.0,3.6` on commit 30fee1c: at 3.0 V every level from -45 to -10 dBm reads 2.9 to 3.5 mV below
+the 3.3 V sweep (-0.15 to -0.18 dB), and at 3.6 V 2.7 to 3.4 mV above it, so the intercept moves about 0.5 dB/V
+(10 to 11 mV/V at VOUT), evenly over the range.
 
 Against temperature, from the intercept bench in the CI run above: the mean law error from -45 to -15 dBm at 3.3 V
-against the 27 C line is -8.5 mV (-0.42 dB) at -40 C and -0.2 mV (-0.01 dB) at 125 C. The intercept current is
-0.326 mV/K on Rsum, read from the same run; the bench fits 0.276 mV/K as the coefficient that would put both ends
-level, and its row (intercept_balance, half their difference) reads 0.20 dB. The coefficient sits above that fit
-because the hot end of the slow corners reads lower than tt's (doc/failures.rst, Law low at slow_hot after the
-intercept coefficient was halved).
+against the 27 C line is -8.9 mV (-0.45 dB) at -40 C and +0.6 mV (+0.03 dB) at 125 C. The intercept current
+is 0.326 mV/K on Rsum; the bench fits 0.268 mV/K as the coefficient that would put both ends level, and its row
+(intercept_balance, half their difference) reads 0.24 dB. The coefficient sits above that fit because the hot end
+of the slow corners reads lower than tt's (doc/failures.rst, Law low at slow_hot after the intercept coefficient was
+halved).
+
+Across the band at tt with the trimmed codes (`make frequencies` on commit 30fee1c, extracted core) the slope reads
+20.98 mV/dB at 0.7 GHz, 19.86 at 1.95 GHz and 19.48 at 2.7 GHz, and the intercept -76.5, -76.5 and -75.2 dBm.
 
 The drawn core
 --------------
@@ -230,17 +259,18 @@ what missed there.
 CPU time
 --------
 
-One transfer sweep at tt (bench slope, 100 ns of transient at 1.95 GHz) took 499 s of CPU on the extracted core with
-the fingers joined, and 967 s on Magic's netlist as extracted (`signoff sim signoff/moult.toml slope --corner tt`,
-five to six simulations at a time on this 8-core machine). The CI run named above took 82 min 49 s on 8 cores and
-459 min of CPU, with other simulations of this work beside it for part of the time (up to seven); the run before it
-(commit c36fb13, the same benches) took 86 min 37 s and 450 min of CPU. A clean-clone run of commit b07ff93, alone
-on the machine, took 73 min 18 s and 459 min of CPU, with the verdicts SIGNOFF OPEN for the macro and SIGNOFF PASS
-for the core. The longest single runs are the law and slope sweeps at slow_cold (57 and 47 min in that run), the
-step and ripple runs at slow_cold (38 and 32 min) and the intercept run (22 min), which starts last because sign-off
-starts the runs in the order of the rows; the long benches' time limits (`minutes` in signoff/moult.toml) leave at
-least 22 minutes over those figures. By its CPU total a 2-core machine would need about four hours, past the two
-hours that CI is given.
+One transfer sweep of the whole macro (bench slope, 100 ns of transient at 1.95 GHz) takes 345 to 435 s of CPU at
+every corner since the solver options keep Sparse from filling in the cold matrices; before, the same sweep took
+452 s at tt and 2214 s at slow_cold (doc/failures.rst, Slow-corner sweeps spent their time factoring the matrix).
+A model bench at tt, with its block runs and one chain run, takes about 13 minutes of CPU, and a block run for the
+model_law or trim bench 5 to 9 minutes.
+
+The CI run named above had passed 75 minutes on 8 cores when this was written, with its spec check done after
+68 minutes (4087 s) and its fault check still running, and a sweep of three frequencies and two supply runs of
+this work ran beside it for its first half hour (up to three more simulations). That is past the 60 minutes aimed
+for, which stands on the pending list (ci-time). The longest single runs
+are the law sweeps at the slow and fast corners, two sweeps each, the intercept run at tt (three sweeps), and the
+model bench and the fault that reruns it.
 
 Running it
 ----------
@@ -266,7 +296,7 @@ whole, prints `signoff/pending` and fails on SIGNOFF FAIL or ERROR from either. 
 | `make trim` | runs the production trim on the model of each process and writes trim/codes.spice |
 | `make frequencies` | runs the slope bench at tt at 0.7, 1.95 and 2.7 GHz and prints slope and intercept |
 | `make plots` | redraws the committed plots from the last sign-off run, and the drawn core |
-| `make characteristics` | writes doc/characteristics.rst, the datasheet's table, from the last sign-off run |
+| `make characteristics` | writes doc/characteristics.rst, a table of each row's worst value, corner and source, from the last sign-off run's values.csv |
 | `make crossed` | runs the crossed corners (crossed/README.rst) |
 | `make schematic-figures` | runs the extracted rows again on the schematic |
 
