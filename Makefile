@@ -36,8 +36,8 @@ build/layout/core.pex.spice: build/layout/core.gds build/layout/core.spice layou
 	tclsh layout/reduce.tcl build/extracted/core.spice $@
 
 sweep: netlists
-	signoff sim signoff/moult.toml slope --corner tt --samples 0
-	tclsh benches/transfer.tcl build/signoff/moult.sim.slope/spec/slope/tt/run.log
+	signoff sim signoff/moult.toml law --corner tt --samples 0
+	tclsh benches/transfer.tcl build/signoff/moult.sim.law/spec/law/tt/run.log
 
 test:
 	tclsh tests/all.tcl
@@ -76,11 +76,11 @@ plots: layout
 .PHONY: crossed
 crossed: netlists
 	@mkdir -p build/crossed
-	( echo "slope-ss_cold_low_bcs ss_cold_low_bcs slope"; \
+	( echo "law-ss_cold_low_bcs ss_cold_low_bcs law"; \
 	  for corner in ss_cold_low_bcs sf_cold_low fs_cold_low ff_hot_low_bcs; do echo "startup_slow-$$corner $$corner startup_slow"; done; \
 	  echo "vce-ff_cold_high_wcs ff_cold_high_wcs vce"; \
-	  echo "slope-ff_hot_low_wcs ff_hot_low_wcs slope"; \
-	  echo "slope-ff_hot_high_wcs ff_hot_high_wcs slope"; \
+	  echo "law-ff_hot_low_wcs ff_hot_low_wcs law"; \
+	  echo "law-ff_hot_high_wcs ff_hot_high_wcs law"; \
 	  for corner in ss_cold_low_bcs ff_cold_high_wcs sf_cold_low fs_cold_low ff_hot_low_bcs ff_hot_low_wcs ss_hot_low_bcs ff_hot_high_wcs sf_hot_low fs_hot_low sf_typical fs_typical; do \
 	    echo "$$corner $$corner limiter startup loops supply s11"; \
 	  done ) \
@@ -94,7 +94,7 @@ clean:
 # ends is a figure here, not a failure, so signoff's status is ignored and the script fails on a run that lacks a level
 .PHONY: frequencies
 frequencies: netlists
-	-signoff sim signoff/moult.toml slope --corner tt --samples 0 --at frf=0.7g,1.95g,2.7g -j 2 --out build/signoff/frequencies
+	-signoff sim signoff/moult.toml law --corner tt --samples 0 --at frf=0.7g,1.95g,2.7g -j 2 --out build/signoff/frequencies
 	tclsh doc/frequencies.tcl build/signoff/frequencies/spec
 
 # the datasheet's table of electrical characteristics, from the last whole sign-off run

@@ -30,13 +30,19 @@ foreach degrees 27 -40 125
   let intercept = current[0] * resistance[0]
   echo intercept_v = $&intercept
 
+  * each level over its last eight input periods, and each half of that window
   let k = 0
   foreach p -45 -35 -25 -15
-    let t2 = lead + hold * (k + 1)
-    let t1 = t2 - 4n
-    meas tran level avg v(vout) from=$&t1 to=$&t2
+    let t3 = lead + hold * (k + 1)
+    let t2 = t3 - 4 / 1.95e9
+    let t1 = t2 - 4 / 1.95e9
+    meas tran level avg v(vout) from=$&t1 to=$&t3
+    meas tran early avg v(vout) from=$&t1 to=$&t2
+    meas tran late avg v(vout) from=$&t2 to=$&t3
     echo pin_dbm = $p
     echo vout_v = $&level
+    echo early_v = $&early
+    echo late_v = $&late
     let k = k + 1
   end
 end

@@ -1,13 +1,17 @@
 source [file join [file dirname [info script]] measure.tcl]
 
-set found [measure::figures [measure::slurp [file join $env(SIGNOFF_DIR) run.log]] {temp_c intercept_v pin_dbm vout_v}]
+set found [measure::figures [measure::slurp [file join $env(SIGNOFF_DIR) run.log]] \
+    {temp_c intercept_v pin_dbm vout_v early_v late_v}]
 set temps [dict get $found temp_c]
 set intercepts [dict get $found intercept_v]
 set pins [dict get $found pin_dbm]
 set outs [dict get $found vout_v]
 set runs [llength $temps]
 set levels [expr {[llength $pins] / max($runs, 1)}]
-if {$runs != 3 || [llength $intercepts] != 3 || $levels < 2 || [llength $pins] != $runs * $levels || [llength $outs] != [llength $pins]} {
+set early [dict get $found early_v]
+set late [dict get $found late_v]
+if {$runs != 3 || [llength $intercepts] != 3 || $levels < 2 || [llength $pins] != $runs * $levels || [llength $outs] != [llength $pins]
+        || [llength $early] != [llength $pins] || [llength $late] != [llength $pins]} {
     error "expected three runs of two or more levels, found $runs temperatures, [llength $intercepts] intercepts, [llength $pins] levels and [llength $outs] outputs"
 }
 
@@ -44,3 +48,8 @@ puts [format "balance_db = %.3f" $balance_db]
 puts [format "present_mv_per_k = %.4f" $present]
 puts [format "change_mv_per_k = %.4f" $change]
 puts [format "coefficient_mv_per_k = %.4f" [expr {$present + $change}]]
+
+# change between the halves of each level's window
+foreach a $early b $late {
+    puts [format "settle_mv = %.3f" [expr {1000 * abs($b - $a)}]]
+}

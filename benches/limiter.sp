@@ -54,7 +54,7 @@ foreach run 1 2
   if $run eq 2
     option temp=27
   end
-  tran 2p 16.42n
+  tran 5p 16.42n
   let at_reference = abs(v(tsense)[0] - 27) lt 0.01
 
   * fundamental over cycles 10 to 20 of the small input

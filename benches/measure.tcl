@@ -11,17 +11,17 @@ proc measure::number {value} {
     expr {[string is double -strict $value] && ![regexp -nocase {nan|inf} $value]}
 }
 
-# name = number lines of an ngspice log, as {name {v1 v2 ...}}
-proc measure::figures {text names} {
+# name = number lines of an ngspice log, as {name {v1 v2 ...}}; the optional names may be absent
+proc measure::figures {text names {optional {}}} {
     set found [dict create]
-    foreach name $names {
+    foreach name [concat $names $optional] {
         dict set found $name {}
     }
     foreach line [split $text \n] {
         if {![regexp {^\s*([A-Za-z_]\w*)\s*=\s*(\S+)\s*$} $line -> name value]} {
             continue
         }
-        if {$name ni $names} {
+        if {$name ni $names && $name ni $optional} {
             continue
         }
         if {![number $value]} {
@@ -29,8 +29,8 @@ proc measure::figures {text names} {
         }
         dict lappend found $name $value
     }
-    dict for {name values} $found {
-        if {[llength $values] == 0} {
+    foreach name $names {
+        if {[llength [dict get $found $name]] == 0} {
             error "figure $name is missing"
         }
     }

@@ -26,20 +26,20 @@ foreach pair $pairs {
     incr i
 }
 
-# no input, -10 dBm at 0.7 and at 1.95 GHz, then the -40 to -10 dBm step and back
+# no input, -10 dBm at 0.7 and at 1.95 GHz, then the -40 to -10 dBm step and back, kept 5 ns after the fall
 set deck "moult vce over every npn13g2
 .include $env(SIGNOFF_HEADER)
 .include $env(SIGNOFF_NETLIST)
 .include [file join $root benches dut.spice]
 vdd vdd 0 {vdd}
 vlow low 0 pwl(0 0 10n 0 10.1n 0.2 25n 0.2 25.1n 0)
-vhigh high 0 pwl(0 0 25n 0 25.1n 0.2 40n 0.2 40.1n 0.0063 55n 0.0063 55.1n 0.2 70n 0.2 70.1n 0.0063 85n 0.0063)
+vhigh high 0 pwl(0 0 25n 0 25.1n 0.2 40n 0.2 40.1n 0.0063 55n 0.0063 55.1n 0.2 70n 0.2 70.1n 0.0063 75n 0.0063)
 brf src 0 v = v(low) * sin(6.2831853 * 0.7e9 * time) + v(high) * sin(6.2831853 * 1.95e9 * time)
 rsrc src rfac 50
 cac rfac rfin 100p
 .control
 save [join $saves]
-tran 10p 85n 0 10p
+tran 10p 75n 0 10p
 $lets.endc
 .end
 "

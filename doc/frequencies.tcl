@@ -5,8 +5,8 @@ if {[llength $argv] != 1} {
     error "usage: tclsh doc/frequencies.tcl SPEC_FOLDER"
 }
 set spec [lindex $argv 0]
-if {![file isdirectory [file join $spec slope]]} {
-    error "no slope runs in $spec"
+if {![file isdirectory [file join $spec law]]} {
+    error "no law runs in $spec"
 }
 
 proc hertz {word} {
@@ -22,7 +22,7 @@ proc hertz {word} {
 
 # the last .param frf of a run wins, and signoff appends the one of --at after the deck's default
 set rows {}
-foreach folder [glob -nocomplain -type d [file join $spec slope *]] {
+foreach folder [glob -nocomplain -type d [file join $spec law *]] {
     set frequency ""
     foreach line [split [measure::slurp [file join $folder run.sp]] \n] {
         if {[regexp -nocase {^\.param\s+frf\s*=\s*(\S+)} $line -> word]} {
@@ -42,7 +42,7 @@ foreach folder [glob -nocomplain -type d [file join $spec slope *]] {
     lappend rows [list $frequency [expr {1000 * $slope}] [expr {-$offset / $slope}] [file tail $folder]]
 }
 if {[llength $rows] == 0} {
-    error "no slope runs in $spec"
+    error "no law runs in $spec"
 }
 
 puts [format "%-10s %-14s %-15s %s" "f (GHz)" "slope (mV/dB)" "intercept (dBm)" run]

@@ -1,6 +1,7 @@
 # parallel device reduction of magic's extraction: the fingers of each mos, one device each there, become one
 # device with ng fingers, as the schematic draws it and as the kit's model takes it (w is the total width, and
-# the junction areas and perimeters add). capacitors, bipolars, resistors and all other lines pass unchanged.
+# the junction areas and perimeters add). capacitors, bipolars, resistors and all other lines pass
+# unchanged, except dummy bipolars shorted on every terminal, which are dropped.
 # usage: tclsh layout/reduce.tcl IN OUT
 
 namespace eval reduce {}
@@ -39,6 +40,11 @@ proc reduce::netlist {text} {
             set cell [lindex $words 1]
         }
         set model [lindex $words 5]
+        # a dummy bipolar with every terminal on one net carries no current and only shorted capacitance
+        if {[string match -nocase x* $line] && [string equal -nocase $model npn13g2]
+                && [llength [lsort -unique [lrange $words 1 4]]] == 1} {
+            continue
+        }
         if {![string match -nocase x* $line] || ![regexp {^sg13_(hv|lv)_(nmos|pmos)$} $model]} {
             lappend out [list line $line]
             continue

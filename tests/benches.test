@@ -62,25 +62,40 @@ proc step_wave {bumps {rows 1601}} {
     return $text
 }
 
-test law-post "half a dB low everywhere and half a dB high at the top level" -body {
+set law_settling [join {
+    "settle_mv = 0.200" "settle_mv = 0.200" "settle_mv = 0.200" "settle_mv = 4.000" "settle_mv = 0.200"
+    "settle_mv = 0.200" "settle_mv = 0.200" "settle_mv = 0.200" "settle_mv = 0.000" "settle_mv = 0.000"
+    "settle_mv = 0.000" "settle_mv = 0.000" "settle_mv = 0.000" "settle_mv = 0.300" "settle_mv = 0.000"
+    "settle_mv = 0.000"} \n]
+
+test law-post "half a dB low and half a dB high at the top, 20.333 mV/dB, a level still moving 4 mV" -body {
     post law.tcl law_run.log
-} -result [join {
+} -result [join [list {*}{
     "error_db = -0.500" "error_db = -0.500" "error_db = -0.500" "error_db = -0.500"
-    "error_db = -0.500" "error_db = -0.500" "error_db = -0.500" "error_db = 0.500"} \n]
+    "error_db = -0.500" "error_db = -0.500" "error_db = -0.500" "error_db = 0.500"
+    "mv_per_db = 20.333" "step_mv = 100.00" "step_mv = 100.00" "step_mv = 100.00" "step_mv = 100.00"
+    "step_mv = 100.00" "step_mv = 100.00" "step_mv = 120.00"} $law_settling] \n]
+
+test law-post-reference "at 27 C and 3.3 V the corner sweep is its own reference" -body {
+    post law.tcl law_tt.log
+} -match regexp -result "^[join [list {*}[lrepeat 8 {error_db = -?0\.000}] {mv_per_db = 20\.000} \
+    {*}[lrepeat 7 {step_mv = 100\.00}] {*}[lrepeat 8 {settle_mv = 0\.600}]] \n]\$"
 
 test law-post-short "a reference sweep with a level missing fails" -body {
     post law.tcl law_short.log
-} -returnCodes error -match glob -result "*expected 8 levels*"
+} -returnCodes error -match glob -result "*expected 8 levels of ref_vout_v*"
 
-test slope-post "20 mV/dB less 10 mV, with the last step 20 mV larger" -body {
-    post slope.tcl law_run.log
-} -result [join {
-    "mv_per_db = 20.333" "step_mv = 100.00" "step_mv = 100.00" "step_mv = 100.00" "step_mv = 100.00"
-    "step_mv = 100.00" "step_mv = 100.00" "step_mv = 120.00"} \n]
+test law-post-hot-reference "a reference sweep that ran at 125 C fails" -body {
+    post law.tcl law_hot_reference.log
+} -returnCodes error -match glob -result "*not at 27 C and 3.3 V*"
 
-test slope-post-missing "a log with no output levels fails" -body {
-    post slope.tcl figures.log
-} -returnCodes error -match glob -result "*expected 8 levels*"
+test law-post-cold-corner "a corner away from 27 C with no reference sweep fails" -body {
+    post law.tcl law_tt_cold.log
+} -returnCodes error -match glob -result "*not at 27 C and 3.3 V*"
+
+test law-post-missing "a log with no output levels fails" -body {
+    post law.tcl figures.log
+} -returnCodes error -match glob -result "*missing*"
 
 test step-post "a 6 mV bump after the rise and a 4 mV dip after the fall read 0.3 and 0.2 dB" -body {
     post_on step.tcl [list step.txt [step_wave {22e-9 28e-9 0.05 32e-9 36e-9 0.006 62e-9 65e-9 -0.004}]]
@@ -102,9 +117,9 @@ test step-post-cut "a run cut before the fall fails" -body {
     post_on step.tcl [list step.txt [step_wave {} 900]]
 } -returnCodes error -match glob -result "*expected a rise and a fall*"
 
-set intercept_result [join {
+set intercept_result [join [list {*}{
     "cold_error_mv = 6.00" "hot_error_mv = -4.00" "balance_db = -0.250" "present_mv_per_k = 0.3100"
-    "change_mv_per_k = 0.0606" "coefficient_mv_per_k = 0.3706"} \n]
+    "change_mv_per_k = 0.0606" "coefficient_mv_per_k = 0.3706"} {*}[lrepeat 12 "settle_mv = 0.200"]] \n]
 
 test intercept-post "cold 6 mV high and hot 4 mV low on average against a 20 mV/dB line, 0.31 mV/K drawn" -body {
     post intercept.tcl intercept_run.log
@@ -113,6 +128,20 @@ test intercept-post "cold 6 mV high and hot 4 mV low on average against a 20 mV/
 test intercept-post-order "the ends are found by temperature, whatever the order of the runs" -body {
     post intercept.tcl intercept_swapped.log
 } -result $intercept_result
+
+test intercept-post-moving "a level whose window halves differ by 3 mV reads 3 mV" -body {
+    set handle [open [file join $here cases intercept_run.log]]
+    set text [string map {"early_v = 0.899900" "early_v = 0.898500" "late_v = 0.900100" "late_v = 0.901500"} [read $handle]]
+    close $handle
+    lrange [split [post_on intercept.tcl [list run.log $text]] \n] 6 end
+} -result [list {*}[lrepeat 1 "settle_mv = 0.200"] "settle_mv = 3.000" {*}[lrepeat 10 "settle_mv = 0.200"]]
+
+test intercept-post-unsettled-missing "a run that printed no window halves fails" -body {
+    set handle [open [file join $here cases intercept_run.log]]
+    set text [regsub -all -line {^late_v = .*$} [read $handle] ""]
+    close $handle
+    post_on intercept.tcl [list run.log $text]
+} -returnCodes error -match glob -result "*late_v is missing*"
 
 test intercept-post-short "a hot run with a level missing fails" -body {
     post intercept.tcl intercept_short.log

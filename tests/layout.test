@@ -64,6 +64,11 @@ test reduce-others "bipolars and capacitors pass unchanged" -body {
     list [device $reduced X7] [device $reduced Cw0]
 } -result {{X7 A B VSS VSS npn13g2 nx=1} {Cw0 A VSS 1.5f}}
 
+test reduce-dummy "a bipolar shorted on every terminal is dropped, one with a terminal apart is kept" -body {
+    set text [reduce::netlist "X8 VSS VSS VSS VSS npn13g2 nx=1\nX9 VSS VSS VSS A npn13g2 nx=1"]
+    list [device $text X8] [device $text X9]
+} -result {{} {X9 VSS VSS VSS A npn13g2 nx=1}}
+
 test reduce-cells "devices of two cells with the same net names stay apart" -body {
     regexp -all {X0 A G B VSS sg13_hv_nmos} $reduced
 } -result 2
