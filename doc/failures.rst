@@ -42,6 +42,16 @@ Start-up reference taken with the clamps closed
    The clamp control source had no DC value, so the reference operating point had the core clamped and the ratio
    read 1e12. The control source now has a DC value of 0.
 
+Start-up released by a leak on NB
+   The start-up let go when NB was high, but with the core off NB had no path of its own to a rail, because its
+   cascode MNC0 takes its gate from the dead NC line. A leak from VDD, such as the drain junction of MP4 when hot,
+   could then hold the start-up released with the core off. The startup bench now holds the core off, sets NB to VDD
+   until 0.5 us and leaks 10 nA into it, and releases the core at 1 us. On the ptat of commit ab712bd the bias read
+   -1.6e-11 of its settled value at tt, with NB still at 3.30 V at 3 us. The start-up now senses a quarter-size
+   copy of the mirror (MS4) in an NMOS diode (MS5), which falls towards VSS whenever pb is dead, and a device on the
+   kick line (MS6) holds NB at VSS while the kick is on. The same case reads 1 at all four corners, with NB at
+   0.25 mV before the release at tt.
+
 Output side
 -----------
 
@@ -228,8 +238,16 @@ Operating point at fast_cold lost after the replica change
    which start recovers changes with small changes of the circuit and the options. A shunt of 300 Gohm on every node
    left the law, slope, step and ripple benches failing there and one of 100 Gohm the s11 bench; 30 Gohm (0.12 nA at 3.6 V) lets every bench's
    operating point converge at every corner, the ten mismatch samples at tt and the vce bench's at 3.6 V included
-   (operating points of each bench's deck from the run at mid-scale codes). Every configuration now sets pivtol =
+   (operating points of each bench's deck from the run at mid-scale codes). Every configuration then set pivtol =
    1e-20 and rshunt = 3e10, and the vce bench's own 1 Tohm shunt is gone.
+
+Operating point without the solver shunt
+   The 30 Gohm shunt had been settling NB, which had no DC path with the core off, at 0 V. Without it, an
+   operating point of the whole macro (extracted core) at fast_cold on the ptat of commit ab712bd failed in gmin
+   stepping, source stepping and the transient operating point, after 8.4 min of CPU. With the start-up that senses
+   a copy of the mirror (Start-up released by a leak on NB) the same deck converges without the shunt at tt,
+   slow_cold, slow_hot, fast_cold and at the crossing ff_hot_high_wcs, which had found no operating point before.
+   No configuration sets rshunt now.
 
 Operating point of 32 slope DACs
    The model's first DAC deck held one slope DAC at each code, and its operating point ran for minutes in dynamic

@@ -11,8 +11,9 @@ C {sg13g2_pr/sg13_hv_nmos.sym} -320 -40 0 0 {name=MS3 l=1u w=2u ng=1 m=1 model=s
 C {sg13g2_pr/sg13_hv_nmos.sym} -120 -200 0 0 {name=MS1 l=10u w=0.5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} -380 -400 0 0 {name=l3 lab=VSS}
 N -380 -400 -340 -400 {lab=VSS}
-C {lab_pin.sym} -380 -40 0 0 {name=l4 lab=NB}
-N -380 -40 -340 -40 {lab=NB}
+N -380 -40 -340 -40 {lab=sense}
+N -380 60 -380 -40 {lab=sense}
+N 220 60 -380 60 {lab=sense}
 N -300 -400 -300 -430 {lab=VDD}
 N -300 -40 -300 -10 {lab=VSS}
 N -100 -200 -100 -170 {lab=VSS}
@@ -21,17 +22,52 @@ N -300 -370 -300 -280 {lab=kick}
 C {lab_wire.sym} -300 -280 0 0 {name=l5 lab=kick}
 N -300 -280 -300 -200 {lab=kick}
 N -300 -200 -300 -70 {lab=kick}
-N -300 -200 -140 -200 {lab=kick}
+N -300 -200 -200 -200 {lab=kick}
+N -200 -200 -140 -200 {lab=kick}
 N -300 -10 -300 200 {lab=VSS}
 N -100 -230 -100 -280 {lab=pb}
 C {lab_pin.sym} -100 -280 2 0 {name=l6 lab=pb}
 N -100 -170 -100 200 {lab=VSS}
 T {weak pull-up, a few uA} -270 -360 0 0 0.2 0.2 {}
-T {unit current overrides the
-pull-up when running} -270 10 0 0 0.2 0.2 {}
+T {four times ms5, so it sinks
+the leg current and outruns
+the pull-up once the core runs} -270 10 0 0 0.2 0.2 {}
 T {weak, about one leg current,
 so the kick cannot overdrive
 the cascode gate} -90 -150 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 120 -40 0 0 {name=MS6 l=2u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+N -200 -200 -200 -40 {lab=kick}
+N -200 -40 100 -40 {lab=kick}
+N 140 -70 140 -100 {lab=NB}
+C {lab_pin.sym} 140 -100 3 0 {name=l60 lab=NB}
+N 140 -40 140 -10 {lab=VSS}
+N 140 -10 140 200 {lab=VSS}
+T {holds nb at vss while
+the kick is on, as the
+nb line has no path of
+its own with the core off,
+and empties it in 0.2 us} 160 80 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 260 -400 0 0 {name=MS4 l=2u w=4u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 260 -200 0 0 {name=MS5 l=1u w=0.5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 200 -400 0 0 {name=l58 lab=pb}
+N 200 -400 240 -400 {lab=pb}
+N 280 -400 280 -430 {lab=VDD}
+N 280 -430 280 -480 {lab=VDD}
+N 280 -370 280 -300 {lab=sense}
+C {lab_wire.sym} 250 -300 0 0 {name=l59 lab=sense}
+N 280 -300 280 -230 {lab=sense}
+N 280 -300 220 -300 {lab=sense}
+N 220 -300 220 -200 {lab=sense}
+N 220 -200 240 -200 {lab=sense}
+N 220 -200 220 60 {lab=sense}
+N 280 -200 280 -170 {lab=VSS}
+N 280 -170 280 200 {lab=VSS}
+T {a quarter of mp2, so
+about 6 uA while the
+core runs} 300 -360 0 0 0.2 0.2 {}
+T {sense diode, its gate
+falls to vss with pb dead
+whatever leaks into nb} 300 -160 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 620 -400 0 1 {name=MP1 l=2u w=64u ng=8 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {sg13g2_pr/sg13_hv_pmos.sym} 1080 -400 0 0 {name=MP2 l=2u w=16u ng=2 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {sg13g2_pr/sg13_hv_nmos.sym} 580 -200 0 0 {name=MC1 l=0.45u w=8u ng=4 m=1 model=sg13_hv_nmos spiceprefix=X}
@@ -369,7 +405,8 @@ the law from -40 to 125 C} 3380 -420 0 0 0.2 0.2 {}
 T {cascode for the
 summer swing} 3310 -158 0 0 0.2 0.2 {}
 N -500 -480 -300 -480 {lab=VDD}
-N -300 -480 600 -480 {lab=VDD}
+N -300 -480 280 -480 {lab=VDD}
+N 280 -480 600 -480 {lab=VDD}
 N 600 -480 1100 -480 {lab=VDD}
 N 1100 -480 1340 -480 {lab=VDD}
 N 1340 -480 1580 -480 {lab=VDD}
@@ -381,7 +418,9 @@ N 2760 -480 3060 -480 {lab=VDD}
 N 3060 -480 3300 -480 {lab=VDD}
 N -500 200 -300 200 {lab=VSS}
 N -300 200 -100 200 {lab=VSS}
-N -100 200 440 200 {lab=VSS}
+N -100 200 140 200 {lab=VSS}
+N 140 200 280 200 {lab=VSS}
+N 280 200 440 200 {lab=VSS}
 N 440 200 600 200 {lab=VSS}
 N 600 200 700 200 {lab=VSS}
 N 700 200 1100 200 {lab=VSS}
