@@ -242,12 +242,19 @@ Operating point at fast_cold lost after the replica change
    1e-20 and rshunt = 3e10, and the vce bench's own 1 Tohm shunt is gone.
 
 Operating point without the solver shunt
-   The 30 Gohm shunt had been settling NB, which had no DC path with the core off, at 0 V. Without it, an
+   The 30 Gohm shunt gave NB, which had no DC path with the core off, a path to VSS. Without it, an
    operating point of the whole macro (extracted core) at fast_cold on the ptat of commit ab712bd failed in gmin
    stepping, source stepping and the transient operating point, after 8.4 min of CPU. With the start-up that senses
    a copy of the mirror (Start-up released by a leak on NB) the same deck converges without the shunt at tt,
    slow_cold, slow_hot, fast_cold and at the crossing ff_hot_high_wcs, which had found no operating point before.
-   No configuration sets rshunt now.
+   No configuration sets rshunt now. The vce bench at slow_cold and 3.6 V (every leaf on its schematic) still
+   failed, in gmin stepping, source stepping and ngspice's default transient operating point, with NaN from the
+   npn13G2 self-heating, and an op deck of the same circuit that differed only in its RF source converged in gmin
+   stepping. With gmin = 1e-13, itl1 = 1000, noopiter, or gminsteps and srcsteps at 100, gmin and source stepping
+   failed again, and each run was stopped in the default transient operating point after a few minutes.
+   The transient operating point now ramps the supply over 1 us and runs to 3 us (optran 1 1 1 10n 3u 1u), so the
+   circuit's own start-up settles the state as in the startup bench, and it finds the same RP voltage (0.0708983 V)
+   as the op deck that converged. It runs only where the three earlier methods fail.
 
 Operating point of 32 slope DACs
    The model's first DAC deck held one slope DAC at each code, and its operating point ran for minutes in dynamic
