@@ -1,7 +1,9 @@
 moult startup: bias after supply ramps and from each zero-current state
 .include benches/dut.spice
 
-vdd vdd 0 dc {vdd} pwl(0 0 1u {vdd})
+* the ramps are set after the operating point, because its transient fallback would ramp the time-zero value
+* of a pwl supply, 0 V
+vdd vdd 0 dc {vdd}
 
 * no input
 vsrc src 0 0
@@ -38,13 +40,14 @@ let settled = v(xdut.xptat.rptop)
 echo rptop_v = $&settled
 
 * 1 us ramp from every node at zero
+let vsupply = @vdd[dc]
+alter @vdd[pwl] = [ 0 0 1u $&vsupply ]
 tran 2n 3u uic
 meas tran after find v(xdut.xptat.rptop) at=3u
 let bias_ratio = after / op1.settled
 echo bias_ratio = $&bias_ratio
 
 * core held off through a 100 ns ramp, released at 1 us
-let vsupply = @vdd[dc]
 alter @vdd[pwl] = [ 0 0 100n $&vsupply ]
 alter @vhold_core[pwl] = [ 0 1 1u 1 1.001u 0 ]
 tran 2n 3u uic

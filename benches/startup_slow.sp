@@ -2,7 +2,9 @@ moult startup_slow: bias after a 10 ms supply ramp, bias cells with the loads on
 .include trim/codes.spice
 .include benches/pins.spice
 
-vdd vdd 0 dc {vdd} pwl(0 0 10m {vdd})
+* the ramp is set after the operating point, because its transient fallback would ramp the time-zero value of
+* a pwl supply, 0 V
+vdd vdd 0 dc {vdd}
 vbg vbg_src 0 1.2
 rbg vbg_src vbg 1k
 
@@ -41,6 +43,8 @@ xrsum iint 0 0 rsil w=2u l=287u b=0 m=1
 save v(xptat.rptop)
 op
 let settled = v(xptat.rptop)
+let vsupply = @vdd[dc]
+alter @vdd[pwl] = [ 0 0 10m $&vsupply ]
 tran 10u 10.003m uic
 meas tran after find v(xptat.rptop) at=10.002m
 let bias_ratio = after / op1.settled
