@@ -36,8 +36,8 @@ C {sg13g2_pr/sg13_hv_pmos.sym} 620 -400 0 1 {name=MP1 l=2u w=64u ng=8 m=1 model=
 C {sg13g2_pr/sg13_hv_pmos.sym} 1080 -400 0 0 {name=MP2 l=2u w=16u ng=2 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {sg13g2_pr/sg13_hv_nmos.sym} 580 -200 0 0 {name=MC1 l=0.45u w=8u ng=4 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {sg13g2_pr/sg13_hv_nmos.sym} 1120 -200 0 1 {name=MC2 l=0.45u w=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {sg13g2_pr/npn13G2.sym} 620 -40 0 1 {name=Q1[7:0] model=npn13G2 spiceprefix=X Nx=1}
-C {sg13g2_pr/npn13G2.sym} 1080 -40 0 0 {name=Q2[63:0] model=npn13G2 spiceprefix=X Nx=1}
+C {sg13g2_pr/npn13G2.sym} 620 -40 0 1 {name=Q1[15:0] model=npn13G2 spiceprefix=X Nx=1}
+C {sg13g2_pr/npn13G2.sym} 1080 -40 0 0 {name=Q2[127:0] model=npn13G2 spiceprefix=X Nx=1}
 C {sg13g2_pr/rsil.sym} 1100 90 0 0 {name=RP model=rsil spiceprefix=X w=1u l=536.7u b=0 m=1 body=VSS}
 C {sg13g2_pr/sg13_hv_nmos.sym} 800 -200 0 0 {name=MF l=0.45u w=4u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {sg13g2_pr/rsil.sym} 700 90 0 0 {name=RA model=rsil spiceprefix=X w=0.5u l=1000u b=0 m=1 body=VSS}
@@ -135,9 +135,9 @@ N 1345 -205 1430 -205 {lab=VSS}
 C {lab_pin.sym} 1430 -205 2 0 {name=l22 lab=VSS}
 C {sg13g2_pr/sg13_hv_pmos.sym} 1560 -400 0 0 {name=MP5 l=2u w=64u ng=8 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {sg13g2_pr/sg13_hv_nmos.sym} 1560 -40 0 0 {name=MNCD l=1.8u w=4u ng=4 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {sg13g2_pr/sg13_hv_pmos.sym} 1800 -400 0 0 {name=MP4 l=2u w=16u ng=2 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1800 -200 0 0 {name=MNC0 l=0.45u w=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1840 -40 0 1 {name=MNB0 l=1u w=7.4u ng=4 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1800 -400 0 0 {name=MP4 l=2u w=64u ng=8 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1800 -200 0 0 {name=MNC0 l=0.45u w=8u ng=4 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1840 -40 0 1 {name=MNB0 l=1u w=29.6u ng=16 m=1 model=sg13_hv_nmos spiceprefix=X}
 N 1580 -400 1580 -430 {lab=VDD}
 N 1580 -430 1580 -480 {lab=VDD}
 C {lab_pin.sym} 1500 -400 0 0 {name=l23 lab=pb}
@@ -316,10 +316,10 @@ holds vce1 near vbe} 610 -158 0 0 0.2 0.2 {}
 T {holds vce2 near vbe} 970 -158 0 0 0.2 0.2 {}
 T {base driver, its drain
 current also sets vb} 830 -158 0 0 0.2 0.2 {}
-T {eight units on the
-small side, each with
-10 % area mismatch} 470 2 0 0 0.2 0.2 {}
-T {64 units at a quarter
+T {16 units on the small side,
+each with 10 % area mismatch,
+so the ratio errs 0.75 %} 470 2 0 0 0.2 0.2 {}
+T {128 units at a quarter
 of q1's current, ln 32} 900 -20 0 0 0.2 0.2 {}
 T {vt ln 32 over it
 sets 25 uA at 27 C} 1115 140 0 0 0.2 0.2 {}
@@ -343,12 +343,14 @@ sits 0.4 V over a unit's
 vgs and the nb devices
 under the cascodes stay
 saturated} 1590 2 0 0 0.2 0.2 {}
-T {25 uA into the
-nb reference} 1830 -358 0 0 0.2 0.2 {}
-T {unit cascode} 1830 -158 0 0 0.2 0.2 {}
+T {100 uA into the nb
+reference, four times
+mp2 for its matching} 1830 -358 0 0 0.2 0.2 {}
+T {four unit cascodes} 1830 -158 0 0 0.2 0.2 {}
 T {four series stages of
-four units, a quarter
-of the mismatch of one} 1830 2 0 0 0.2 0.2 {}
+16 units at four times
+the current, so nb errs
+half as much as with four} 1830 2 0 0 0.2 0.2 {}
 T {vb drop resistor} 2215 -350 0 0 0.2 0.2 {}
 T {ptat part of the
 vb drop} 2210 -158 0 0 0.2 0.2 {}
@@ -395,15 +397,15 @@ N 2200 200 2460 200 {lab=VSS}
 N 2460 200 2580 200 {lab=VSS}
 N 2580 200 2760 200 {lab=VSS}
 N 2760 200 3060 200 {lab=VSS}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1840 20 0 1 {name=MNB1 l=1u w=7.4u ng=4 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1840 20 0 1 {name=MNB1 l=1u w=29.6u ng=16 m=1 model=sg13_hv_nmos spiceprefix=X}
 N 1820 20 1790 20 {lab=VSS}
 C {lab_pin.sym} 1790 20 0 0 {name=l91 lab=VSS}
 N 1980 20 1860 20 {lab=NB}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1840 80 0 1 {name=MNB2 l=1u w=7.4u ng=4 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1840 80 0 1 {name=MNB2 l=1u w=29.6u ng=16 m=1 model=sg13_hv_nmos spiceprefix=X}
 N 1820 80 1790 80 {lab=VSS}
 C {lab_pin.sym} 1790 80 0 0 {name=l92 lab=VSS}
 N 1980 80 1860 80 {lab=NB}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1840 140 0 1 {name=MNB3 l=1u w=7.4u ng=4 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1840 140 0 1 {name=MNB3 l=1u w=29.6u ng=16 m=1 model=sg13_hv_nmos spiceprefix=X}
 N 1820 140 1790 140 {lab=VSS}
 C {lab_pin.sym} 1790 140 0 0 {name=l93 lab=VSS}
 N 1980 140 1860 140 {lab=NB}

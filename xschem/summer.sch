@@ -6,7 +6,7 @@ S {}
 E {}
 C {iopin.sym} 0 -420 2 0 {name=p1 lab=VDD}
 C {iopin.sym} 0 260 2 0 {name=p2 lab=VSS}
-C {sg13g2_pr/sg13_hv_pmos.sym} 100 -320 0 0 {name=MSP l=0.5u w=324u ng=36 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 100 -320 0 0 {name=MSP l=0.75u w=486u ng=54 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {ipin.sym} 0 -240 0 0 {name=p3 lab=SPARE}
 N 80 -320 60 -320 {lab=SPARE}
 N 60 -320 60 -240 {lab=SPARE}
@@ -48,9 +48,9 @@ T {vsg about 1.65 V, keeps XMS1
 out of triode at 1.8 mA} 300 -490 0 0 0.2 0.2 {}
 T {four unit cascodes} 380 -120 0 0 0.2 0.2 {}
 T {four unit sinks, 100 uA} 380 50 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 600 -320 0 1 {name=MS1 l=0.5u w=324u ng=36 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 600 -320 0 1 {name=MS1 l=0.75u w=486u ng=54 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {sg13g2_pr/sg13_hv_pmos.sym} 560 -180 0 0 {name=MS3 l=0.5u w=324u ng=36 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {sg13g2_pr/sg13_hv_pmos.sym} 880 -320 0 0 {name=MS2 l=0.5u w=324u ng=36 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 880 -320 0 0 {name=MS2 l=0.75u w=486u ng=54 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {sg13g2_pr/sg13_hv_pmos.sym} 920 -180 0 1 {name=MS4 l=0.5u w=324u ng=36 m=1 model=sg13_hv_pmos spiceprefix=X}
 N 500 -180 540 -180 {lab=cascode_bias}
 N 580 -320 580 -350 {lab=VDD}
@@ -80,7 +80,8 @@ N 895 -185 820 -185 {lab=VDD}
 C {lab_pin.sym} 820 -185 0 0 {name=l13 lab=VDD}
 N 940 -180 960 -180 {lab=cascode_bias}
 C {lab_pin.sym} 960 -180 2 0 {name=l14 lab=cascode_bias}
-T {wide, keeps SUMIN within 1 V of VDD at 1.5 mA} 600 -405 0 0 0.2 0.2 {}
+T {wide, keeps SUMIN within 1 V of VDD at 1.5 mA,
+l of 0.75 um at the same w/l cuts the fold error by a third} 600 -405 0 0 0.2 0.2 {}
 T {1:1 with XMS1} 920 -380 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 920 0 0 1 {name=MNC[4:1] l=0.5u w=24u ng=2 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {sg13g2_pr/sg13_hv_nmos.sym} 920 100 0 1 {name=MN[4:1] l=2u w=48u ng=4 m=1 model=sg13_hv_nmos spiceprefix=X}

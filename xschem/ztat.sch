@@ -10,14 +10,16 @@ C {ipin.sym} 80 0 0 0 {name=p3 lab=FB}
 C {ipin.sym} 80 110 0 0 {name=p4 lab=NB}
 C {ipin.sym} 80 170 0 0 {name=p5 lab=NC}
 T {unused} 90 163 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 200 -220 0 1 {name=M3 l=1u w=8u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {sg13g2_pr/sg13_hv_pmos.sym} 500 -220 0 0 {name=M4 l=1u w=8u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-T {diode load on
-the feedback side} 20 -150 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 160 0 0 0 {name=M2 l=1u w=10u ng=2 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {sg13g2_pr/sg13_hv_nmos.sym} 540 0 0 1 {name=M1 l=1u w=10u ng=2 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 200 -220 0 1 {name=M3 l=2u w=16u ng=2 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 500 -220 0 0 {name=M4 l=2u w=16u ng=2 m=1 model=sg13_hv_pmos spiceprefix=X}
+T {diode load on the feedback
+side, four times the area
+of one unit for the offset} 20 -150 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 160 0 0 0 {name=M2 l=2u w=20u ng=4 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 540 0 0 1 {name=M1 l=2u w=20u ng=4 m=1 model=sg13_hv_nmos spiceprefix=X}
 T {wide pair near threshold keeps
-0.4 V on the tail under a 1.2 V input} 240 -60 0 0 0.2 0.2 {}
+0.4 V on the tail under a 1.2 V input,
+l of 2 um so vz errs 0.13 %} 240 -60 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 320 110 0 0 {name=MT l=1u w=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 T {one unit, no cascode
 for lack of headroom} 400 100 0 0 0.2 0.2 {}
@@ -64,13 +66,14 @@ N 680 -160 680 -130 {lab=gate}
 N 680 -220 680 -300 {lab=VDD}
 T {dominant pole
 at the pass gate} 560 -120 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 1100 -220 0 0 {name=MPZ l=1u w=80u ng=8 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1100 -220 0 0 {name=MPZ l=2u w=80u ng=8 m=1 model=sg13_hv_pmos spiceprefix=X}
 N 680 -130 1060 -130 {lab=gate}
 N 1060 -130 1060 -220 {lab=gate}
 N 1060 -220 1080 -220 {lab=gate}
 N 1120 -220 1120 -250 {lab=VDD}
 N 1120 -250 1120 -300 {lab=VDD}
-T {pass device, 0.2 mA} 1140 -180 0 0 0.2 0.2 {}
+T {pass device, 0.2 mA, l of 2 um
+halves the mirror error} 1140 -180 0 0 0.2 0.2 {}
 C {sg13g2_pr/rsil.sym} 1120 60 0 0 {name=RZ model=rsil spiceprefix=X w=1u l=864u b=0 m=1 body=VSS}
 T {0.2 mA at 1.2 V} 1140 110 0 0 0.2 0.2 {}
 N 1120 -190 1120 -80 {lab=VZ}
@@ -78,7 +81,7 @@ N 1120 -80 1120 30 {lab=VZ}
 N 1120 -80 1180 -80 {lab=VZ}
 C {opin.sym} 1180 -80 0 0 {name=p12 lab=VZ}
 N 1120 90 1120 220 {lab=VSS}
-C {sg13g2_pr/sg13_hv_pmos.sym} 1340 -220 0 0 {name=MPZ3 l=1u w=2.5u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1340 -220 0 0 {name=MPZ3 l=2u w=2.5u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 1280 -220 0 0 {name=l13 lab=gate}
 N 1280 -220 1320 -220 {lab=gate}
 N 1360 -220 1360 -250 {lab=VDD}
@@ -99,13 +102,13 @@ N 1360 60 1360 90 {lab=VSS}
 N 1360 90 1360 220 {lab=VSS}
 N 1360 -100 1420 -100 {lab=ZC}
 C {opin.sym} 1420 -100 0 0 {name=p14 lab=ZC}
-C {sg13g2_pr/sg13_hv_pmos.sym} 1580 -220 0 0 {name=MPZ2 l=1u w=40u ng=4 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1580 -220 0 0 {name=MPZ2 l=2u w=40u ng=4 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 1520 -220 0 0 {name=l15 lab=gate}
 N 1520 -220 1560 -220 {lab=gate}
 N 1600 -220 1600 -250 {lab=VDD}
 N 1600 -250 1600 -300 {lab=VDD}
 T {half the pass current,
-100 uA, wide for matching} 1620 -180 0 0 0.2 0.2 {}
+100 uA, l as mpz's} 1620 -180 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 1580 -60 0 0 {name=MZC l=0.45u w=50u ng=100 m=1 model=sg13_hv_nmos spiceprefix=X}
 N 1360 -60 1560 -60 {lab=ZC}
 T {100 dac lsb cascodes} 1620 -18 0 0 0.2 0.2 {}
