@@ -125,6 +125,8 @@ xwsumin sumin 0 cparasitic c=20f
 xwspare spare 0 cparasitic c=20f
 xwsum sum 0 cparasitic c=20f
 xwout vout 0 cparasitic c=30f
+xwfilter sum 0 cparasitic c=20f
+xwfollower vout 0 cparasitic c=20f
 
 .control
 [expr {$reference ? "option temp=27" : ""}]

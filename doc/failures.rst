@@ -74,6 +74,28 @@ Follower output device saturated at VOUT = 1.6 V, slow_cold, 3.0 V
    is saturated at the top of the output range. The law needs 1.4 V, which is reached. Mended later by an isolated
    body (Follower output saturated at 3.0 V and -40 C, below).
 
+Overshoot after the step at slow_hot
+   step_settle read 0.41 and 0.46 dB at slow_hot on the extracted core, which the review put down to the eight-unit
+   rectifier devices saturating softly on the low spare line. Two scratch step runs ruled that out: with the
+   self-heating of every npn13G2 off (selft = 0) the row read 0.43 and 0.51 dB, and with the spare line held 0.3 V
+   higher 0.41 and 0.46 dB. VOUT instead overshot the -10 dBm level by 39 mV about 6 ns after the step and
+   undershot the -40 dBm level by 27 mV after the step back. The follower's input pair gave 0.35 mS at slow_hot
+   against a 10 um square Miller cmim, so inside the Sallen-Key loop the follower lost 1 dB and 27 deg at 150 MHz.
+   With an ideal follower the same filter and summing resistor overshot 3.8 % and settled within 8 ns, and with the
+   real one 9.5 %, still 0.7 % off at 10 ns. The pair now runs at 200 uA and is twice as wide, with a 7 um square
+   cmim, and the row reads 0.065 and 0.086 dB at slow_hot.
+
+Replica sinks in triode at idle
+   SUM idles at 0.20 to 0.27 V, which left the cascodes of the four replica sinks at 0.06 to 0.08 V against a
+   saturation voltage of 0.17 to 0.23 V, and the sinks 4.6 % under their reference at tt. A cascoded NMOS sink does
+   not fit there: with sink and cascode four times wider the pair still needed about 0.3 V. The sinks now take
+   their current from the fold output (the source of MS4), where the cascodes have 1.7 to 2.6 V, and the triode
+   device under the cascode gate diode is narrower, which puts the sinks at 0.33 to 0.50 V against 0.21 to 0.24 V.
+
+Follower cascode drawn reversed
+   The follower's cascode MC had its drain on the collector node and its source on VDD, with the bulk on the drain
+   terminal. The symbol is now mirrored, so that source and bulk sit on the collector node.
+
 Whole chain
 -----------
 

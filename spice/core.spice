@@ -6,6 +6,7 @@ xterm RFIN VSS term
 
 * rec0 on its own coupling, biased at the follower level
 xc0p RFIN r0p cap_cmim w=20u l=20u m=1
+* rppd, since rsil would need over a thousand squares here and rppd drifts only 170 ppm/K
 xr0p r0p VF VSS rppd w=0.5u l=20u b=0 m=1
 xr0n r0n VF VSS rppd w=0.5u l=20u b=0 m=1
 xc0n r0n VSS cap_cmim w=20u l=20u m=1

@@ -41,4 +41,8 @@ xwsum sum VSS cparasitic C=20f
 xwvf vf VSS cparasitic C=30f
 xwvz vz VSS cparasitic C=10f
 xwout VOUT VSS cparasitic C=30f
+
+* output section wiring, the summer to the filter and the follower to the pin
+xwfilter sum VSS cparasitic C=20f
+xwfollower VOUT VSS cparasitic C=20f
 .ends moult

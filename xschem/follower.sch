@@ -35,14 +35,16 @@ N 200 -180 205 -180 {lab=VSS}
 N 205 -180 205 -185 {lab=VSS}
 N 205 -185 270 -185 {lab=VSS}
 C {lab_pin.sym} 270 -185 2 0 {name=l7 lab=VSS}
-C {sg13g2_pr/sg13_hv_pmos.sym} 480 -400 0 0 {name=MT l=0.5u w=8u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-T {100 uA tail} 520 -460 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 480 -400 0 0 {name=MT l=0.5u w=16u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+T {200 uA tail} 520 -460 0 0 0.2 0.2 {}
 N 500 -400 500 -430 {lab=VDD}
 N 500 -430 500 -480 {lab=VDD}
-C {sg13g2_pr/sg13_hv_pmos.sym} 380 -280 0 0 {name=M1 l=0.5u w=40u ng=4 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {sg13g2_pr/sg13_hv_pmos.sym} 620 -280 0 1 {name=M2 l=0.5u w=40u ng=4 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 380 -280 0 0 {name=M1 l=0.5u w=80u ng=8 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 620 -280 0 1 {name=M2 l=0.5u w=80u ng=8 m=1 model=sg13_hv_pmos spiceprefix=X}
 T {wide pair, so the input
-reaches 1.6 V at 3.0 V} 420 -230 0 0 0.2 0.2 {}
+reaches 1.6 V at 3.0 V; its gm
+keeps the follower's bandwidth
+well above the filter's f0} 420 -230 0 0 0.2 0.2 {}
 C {ipin.sym} 300 -280 0 0 {name=p8 lab=INN}
 N 300 -280 360 -280 {lab=INN}
 C {ipin.sym} 700 -280 2 0 {name=p9 lab=INP}
@@ -56,8 +58,8 @@ N 500 -330 600 -330 {lab=tail}
 N 600 -330 600 -310 {lab=tail}
 N 600 -310 600 -280 {lab=tail}
 N 500 -370 500 -330 {lab=tail}
-C {sg13g2_pr/sg13_hv_nmos.sym} 420 0 0 1 {name=M3 l=0.5u w=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {sg13g2_pr/sg13_hv_nmos.sym} 580 0 0 0 {name=M4 l=0.5u w=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 420 0 0 1 {name=M3 l=0.5u w=4u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 580 0 0 0 {name=M4 l=0.5u w=4u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 T {short, so its
 pole stays high} 420 60 0 0 0.2 0.2 {}
 N 400 -250 400 -150 {lab=mirror}
@@ -81,7 +83,7 @@ N 690 -220 1060 -220 {lab=stage1}
 N 690 -220 690 40 {lab=stage1}
 N 690 40 1130 40 {lab=stage1}
 C {sg13g2_pr/rsil.sym} 1060 -190 0 0 {name=RZ model=rsil spiceprefix=X w=1u l=250u b=0 m=1 body=VSS}
-C {sg13g2_pr/cap_cmim.sym} 1060 -100 0 0 {name=CC model=cap_cmim spiceprefix=X w=10u l=10u m=1}
+C {sg13g2_pr/cap_cmim.sym} 1060 -100 0 0 {name=CC model=cap_cmim spiceprefix=X w=7u l=7u m=1}
 T {nulling resistor} 930 -200 0 0 0.2 0.2 {}
 T {miller cap} 1080 -30 0 0 0.2 0.2 {}
 N 1060 -160 1060 -145 {lab=comp}
@@ -96,7 +98,7 @@ N 1110 -400 1150 -400 {lab=pbias}
 N 1190 -400 1190 -430 {lab=VDD}
 N 1190 -430 1190 -480 {lab=VDD}
 T {400 uA load} 1215 -465 0 0 0.2 0.2 {}
-T {eight times XM3
+T {four times XM3
 at its density, 400 uA} 880 60 0 0 0.2 0.2 {}
 N 1130 40 1150 40 {lab=stage1}
 N 1190 40 1190 70 {lab=VSS}
@@ -108,7 +110,7 @@ C {lab_wire.sym} 1230 -220 0 1 {name=l15 lab=stage2}
 N 1190 -220 1230 -220 {lab=stage2}
 N 1230 -220 1290 -220 {lab=stage2}
 C {sg13g2_pr/npn13G2.sym} 1310 -220 0 0 {name=Q1[3:0] model=npn13G2 spiceprefix=X Nx=1}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1350 -320 2 0 {name=MC l=0.45u w=300u ng=30 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1350 -320 0 1 {name=MC l=0.45u w=300u ng=30 m=1 model=sg13_hv_nmos spiceprefix=X}
 N 1330 -350 1330 -440 {lab=VDD}
 N 1330 -440 1330 -480 {lab=VDD}
 N 1330 -290 1330 -270 {lab=collector}
@@ -163,8 +165,7 @@ N 1330 -190 1330 20 {lab=OUT}
 N 1330 20 1430 20 {lab=OUT}
 N 1430 20 1530 20 {lab=OUT}
 N 1530 20 1530 -30 {lab=OUT}
-N 1530 20 1630 20 {lab=OUT}
-N 1630 20 1730 20 {lab=OUT}
+N 1530 20 1730 20 {lab=OUT}
 C {opin.sym} 1730 20 0 0 {name=p24 lab=OUT}
 C {sg13g2_pr/sg13_hv_nmos.sym} 1410 110 0 0 {name=MK2 l=0.45u w=2u ng=1 m=60 model=sg13_hv_nmos spiceprefix=X}
 C {sg13g2_pr/sg13_hv_nmos.sym} 1410 230 0 0 {name=MK1 l=1u w=2u ng=1 m=60 model=sg13_hv_nmos spiceprefix=X}
@@ -182,10 +183,6 @@ N 1430 110 1435 110 {lab=VSS}
 N 1435 110 1435 105 {lab=VSS}
 N 1435 105 1510 105 {lab=VSS}
 C {lab_pin.sym} 1510 105 2 0 {name=l28 lab=VSS}
-C {sg13g2_pr/cap_cpara.sym} 1630 200 0 0 {name=CW1 model=cparasitic C=20f spiceprefix=X}
-N 1630 20 1630 170 {lab=OUT}
-N 1630 230 1630 320 {lab=VSS}
-T {output wire} 1650 230 0 0 0.2 0.2 {}
 T {unit cascodes} 1460 170 0 0 0.2 0.2 {}
 T {60 units, 1.5 mA} 1460 280 0 0 0.2 0.2 {}
 N 0 -480 200 -480 {lab=VDD}
@@ -198,4 +195,3 @@ N 200 320 400 320 {lab=VSS}
 N 400 320 600 320 {lab=VSS}
 N 600 320 1190 320 {lab=VSS}
 N 1190 320 1430 320 {lab=VSS}
-N 1430 320 1630 320 {lab=VSS}

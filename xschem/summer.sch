@@ -92,22 +92,21 @@ N 940 0 970 0 {lab=sink_bias}
 C {lab_pin.sym} 970 0 2 0 {name=l31 lab=sink_bias}
 N 940 100 970 100 {lab=replica_sink}
 C {lab_pin.sym} 970 100 2 0 {name=l32 lab=replica_sink}
-T {cascodes hold the sinks near 0.2 V,
-so steps on SUM do not kick the
-replica line} 640 110 0 0 0.2 0.2 {}
+T {the sinks take the idle current off
+the fold output, where their cascodes
+have volts of headroom; SUM idles near
+0.2 V, too low for a cascoded sink} 640 110 0 0 0.2 0.2 {}
 N 900 -150 900 -100 {lab=SUM}
 N 900 -100 900 -60 {lab=SUM}
-N 900 -60 900 -30 {lab=SUM}
+N 900 -30 1060 -30 {lab=fold_out}
+N 1060 -30 1060 -250 {lab=fold_out}
+N 1060 -250 900 -250 {lab=fold_out}
 N 900 -100 980 -100 {lab=SUM}
 C {opin.sym} 980 -100 0 0 {name=p15 lab=SUM}
 C {sg13g2_pr/rsil.sym} 600 0 0 0 {name=RS model=rsil spiceprefix=X w=2u l=287u b=0 m=1 body=VSS}
-C {sg13g2_pr/cap_cpara.sym} 500 0 0 0 {name=CW1 model=cparasitic C=20f spiceprefix=X}
 N 900 -60 600 -60 {lab=SUM}
-N 600 -60 500 -60 {lab=SUM}
-N 500 -60 500 -30 {lab=SUM}
 N 600 -60 600 -30 {lab=SUM}
 N 600 30 600 260 {lab=VSS}
-N 500 30 500 260 {lab=VSS}
 N 900 130 900 260 {lab=VSS}
 T {wide-swing cascode,
 as wide as XMS1} 590 -140 0 0 0.2 0.2 {}
@@ -117,8 +116,6 @@ on SUM, so VOUT at -55 dBm is above
 the follower's 0.4 V floor} 930 140 0 0 0.2 0.2 {}
 T {rsum, 1 kohm, wide
 for the 1.8 mA peak} 615 55 0 0 0.2 0.2 {}
-T {wire to
-the filter} 515 40 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 1760 -320 0 1 {name=MR1 l=0.5u w=54u ng=6 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {sg13g2_pr/sg13_hv_pmos.sym} 1720 -180 0 0 {name=MR3 l=0.5u w=54u ng=6 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {sg13g2_pr/sg13_hv_pmos.sym} 2040 -320 0 0 {name=MR2 l=0.5u w=54u ng=6 m=1 model=sg13_hv_pmos spiceprefix=X}
@@ -181,8 +178,7 @@ N 580 -420 900 -420 {lab=VDD}
 N 900 -420 1740 -420 {lab=VDD}
 N 1740 -420 2060 -420 {lab=VDD}
 N 0 260 360 260 {lab=VSS}
-N 360 260 500 260 {lab=VSS}
-N 500 260 600 260 {lab=VSS}
+N 360 260 600 260 {lab=VSS}
 N 600 260 900 260 {lab=VSS}
 N 900 260 2060 260 {lab=VSS}
 C {sg13g2_pr/cap_cmim.sym} 1080 -300 0 1 {name=CCB model=cap_cmim spiceprefix=X w=30u l=30u m=1}
@@ -215,8 +211,8 @@ N 1220 -60 1220 -30 {lab=VSS}
 N 1220 -30 1220 260 {lab=VSS}
 N 1340 -290 1340 -10 {lab=sink_bias}
 C {lab_pin.sym} 1340 -120 2 0 {name=l38 lab=sink_bias}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1320 60 0 0 {name=MCT l=0.5u w=36u ng=4 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1320 150 0 0 {name=MCB l=2u w=24u ng=4 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1320 60 0 0 {name=MCT l=0.5u w=8u ng=2 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1320 150 0 0 {name=MCB l=2u w=12u ng=2 m=1 model=sg13_hv_nmos spiceprefix=X}
 N 1340 -10 1340 30 {lab=sink_bias}
 N 1340 90 1340 120 {}
 N 1340 60 1370 60 {lab=VSS}
@@ -233,6 +229,7 @@ N 1340 -10 1460 -10 {lab=sink_bias}
 N 1460 -10 1460 70 {lab=sink_bias}
 N 1460 130 1460 260 {lab=VSS}
 T {100 uA from the nb line} 1100 0 0 0 0.2 0.2 {}
-T {diode over a triode device,
-sets the sinks' vds near 0.2 V} 1360 190 0 0 0.2 0.2 {}
+T {diode over a triode device, sets
+the sinks' vds near 0.4 V, about
+twice their saturation voltage} 1360 190 0 0 0.2 0.2 {}
 T {quiet gate line} 1480 110 0 0 0.2 0.2 {}
