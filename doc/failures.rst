@@ -85,12 +85,24 @@ Overshoot after the step at slow_hot
    real one 9.5 %, still 0.7 % off at 10 ns. The pair now runs at 200 uA and is twice as wide, with a 7 um square
    cmim, and the row reads 0.065 and 0.086 dB at slow_hot.
 
+Creep after the steps at the cold corners
+   With the overshoot gone, step_settle reads 0.092 dB at slow_cold and 0.129 dB at fast_cold, both set by a
+   creep of 2 to 4 mV over the tens of ns after a step, which the final value of the level still carries. A
+   scratch run at fast_cold that saved the bias lines found SUM creeping as VOUT does, so the creep comes before
+   the filter. NC jumps 10 mV with the sign of each VOUT step and recovers over about 20 ns, and the limiter tail
+   cascodes follow it. The fold cascode bias jumps 45 mV and recovers over about 10 ns. The follower's 60 sink
+   cascodes have their gates on NC and their drains on VOUT. Taking their gate from NC through a 26 kohm rppd with
+   a 30 um cmim to VSS moved the row from 0.086 to 0.056 dB at slow_hot but from 0.129 to 0.179 dB at fast_cold,
+   so it was taken out. The PTAT intercept cascode (MPIC) also has its drain on SUM and was not checked.
+   Not mended.
+
 Replica sinks in triode at idle
    SUM idles at 0.20 to 0.27 V, which left the cascodes of the four replica sinks at 0.06 to 0.08 V against a
    saturation voltage of 0.17 to 0.23 V, and the sinks 4.6 % under their reference at tt. A cascoded NMOS sink does
    not fit there: with sink and cascode four times wider the pair still needed about 0.3 V. The sinks now take
-   their current from the fold output (the source of MS4), where the cascodes have 1.7 to 2.6 V, and the triode
-   device under the cascode gate diode is narrower, which puts the sinks at 0.33 to 0.50 V against 0.21 to 0.24 V.
+   their current from the fold output (the source of MS4), where the cascodes have 1.7 to 2.6 V. The cascode gate
+   diode and the triode device under it are narrower, which puts the sinks at 0.33 to 0.50 V against 0.21 to
+   0.24 V.
 
 Follower cascode drawn reversed
    The follower's cascode MC had its drain on the collector node and its source on VDD, with the bulk on the drain

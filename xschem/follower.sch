@@ -42,8 +42,8 @@ N 500 -430 500 -480 {lab=VDD}
 C {sg13g2_pr/sg13_hv_pmos.sym} 380 -280 0 0 {name=M1 l=0.5u w=80u ng=8 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {sg13g2_pr/sg13_hv_pmos.sym} 620 -280 0 1 {name=M2 l=0.5u w=80u ng=8 m=1 model=sg13_hv_pmos spiceprefix=X}
 T {wide pair, so the input
-reaches 1.6 V at 3.0 V; its gm
-keeps the follower's bandwidth
+reaches 1.6 V at 3.0 V, and
+200 uA, so the follower stays
 well above the filter's f0} 420 -230 0 0 0.2 0.2 {}
 C {ipin.sym} 300 -280 0 0 {name=p8 lab=INN}
 N 300 -280 360 -280 {lab=INN}

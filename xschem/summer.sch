@@ -94,8 +94,8 @@ N 940 100 970 100 {lab=replica_sink}
 C {lab_pin.sym} 970 100 2 0 {name=l32 lab=replica_sink}
 T {the sinks take the idle current off
 the fold output, where their cascodes
-have volts of headroom; SUM idles near
-0.2 V, too low for a cascoded sink} 640 110 0 0 0.2 0.2 {}
+have volts of headroom, because SUM
+idles near 0.2 V} 640 110 0 0 0.2 0.2 {}
 N 900 -150 900 -100 {lab=SUM}
 N 900 -100 900 -60 {lab=SUM}
 N 900 -30 1060 -30 {lab=fold_out}
