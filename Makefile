@@ -7,6 +7,7 @@ export PDK := ihp-sg13g2
 XSCHEM := HOME=$(CURDIR)/build/home xschem -n -s -q -x --rcfile xschemrc --tcl 'set top_is_subckt 1; set undo_type memory'
 
 .PHONY: all netlists layout sweep test signoff schematic-figures plots clean
+.DELETE_ON_ERROR:
 
 all: netlists
 
@@ -32,7 +33,7 @@ build/layout/core.spice: spice/core.spice build/xschem/term.spice build/xschem/l
 
 # magic's extraction, each transistor's fingers joined into one device as the schematic draws it
 build/layout/core.pex.spice: build/layout/core.gds build/layout/core.spice layout/reduce.tcl
-	signoff extract signoff/core.toml core
+	signoff extract -D extraction= signoff/core.toml core
 	tclsh layout/reduce.tcl build/extracted/core.spice $@
 
 sweep: netlists

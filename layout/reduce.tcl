@@ -115,7 +115,8 @@ if {[info exists argv0] && [file tail $argv0] eq "reduce.tcl"} {
     set handle [open $from]
     set text [read $handle]
     close $handle
+    set reduced [reduce::netlist $text]
     set handle [open $to w]
-    puts -nonewline $handle [reduce::netlist $text]
+    puts -nonewline $handle $reduced
     close $handle
 }
