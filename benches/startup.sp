@@ -48,6 +48,7 @@ let bias_ratio = after / op1.settled
 echo bias_ratio = $&bias_ratio
 
 * core held off through a 100 ns ramp, released at 1 us
+let vsupply = @vdd[dc]
 alter @vdd[pwl] = [ 0 0 100n $&vsupply ]
 alter @vhold_core[pwl] = [ 0 1 1u 1 1.001u 0 ]
 tran 2n 3u uic
