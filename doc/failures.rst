@@ -52,6 +52,11 @@ Start-up released by a leak on NB
    kick line (MS6) holds NB at VSS while the kick is on. The same case reads 1 at all four corners, with NB at
    0.25 mV before the release at tt.
 
+   The floating NB also slowed the 10 ms ramp of startup_slow. On the old ptat, with the shunt, a run at tt took
+   15,150 time points and 384 s of CPU, and NB rose to 0.42 V during the ramp. With the new start-up it takes 1,307
+   points and 34 s, NB stays under 19 mV, and the start-up lets go at nearly the same point of the ramp (1.91 ms
+   before, 1.69 ms now).
+
 Output side
 -----------
 
@@ -242,19 +247,28 @@ Operating point at fast_cold lost after the replica change
    1e-20 and rshunt = 3e10, and the vce bench's own 1 Tohm shunt is gone.
 
 Operating point without the solver shunt
-   The 30 Gohm shunt gave NB, which had no DC path with the core off, a path to VSS. Without it, an
-   operating point of the whole macro (extracted core) at fast_cold on the ptat of commit ab712bd failed in gmin
-   stepping, source stepping and the transient operating point, after 8.4 min of CPU. With the start-up that senses
-   a copy of the mirror (Start-up released by a leak on NB) the same deck converges without the shunt at tt,
-   slow_cold, slow_hot, fast_cold and at the crossing ff_hot_high_wcs, which had found no operating point before.
-   No configuration sets rshunt now. The vce bench at slow_cold and 3.6 V (every leaf on its schematic) still
-   failed, in gmin stepping, source stepping and ngspice's default transient operating point, with NaN from the
-   npn13G2 self-heating, and an op deck of the same circuit that differed only in its RF source converged in gmin
-   stepping. With gmin = 1e-13, itl1 = 1000, noopiter, or gminsteps and srcsteps at 100, gmin and source stepping
-   failed again, and each run was stopped in the default transient operating point after a few minutes.
-   The transient operating point now ramps the supply over 1 us and runs to 3 us (optran 1 1 1 10n 3u 1u), so the
-   circuit's own start-up settles the state as in the startup bench, and it finds the same RP voltage (0.0708983 V)
-   as the op deck that converged. It runs only where the three earlier methods fail.
+   The 30 Gohm shunt gave NB, which had no DC path with the core off, a path to VSS. Without it, an operating
+   point of the whole macro (extracted core) at fast_cold on the ptat of commit ab712bd failed in gmin stepping,
+   source stepping and the transient operating point, after 8.4 min of CPU. With the start-up that senses a copy
+   of the mirror (Start-up released by a leak on NB) the same deck converges in gmin stepping at tt, slow_cold,
+   slow_hot and fast_cold. No configuration sets rshunt now.
+
+   The vce bench at slow_cold and 3.6 V (every leaf on its schematic) still failed, in gmin stepping, source
+   stepping and ngspice's default transient operating point, with NaN from the npn13G2 self-heating, while an op
+   deck of the same circuit that differed only in its RF source converged in gmin stepping. With gmin = 1e-13,
+   itl1 = 1000, noopiter, or gminsteps and srcsteps at 100, gmin and source stepping failed again, and each run
+   was stopped in the default transient operating point after a few minutes. The transient operating point now
+   ramps the supply over 1 us and runs to 3 us (optran 1 1 1 10n 3u 1u), so the circuit's own start-up settles the
+   state as in the startup bench, and it finds the same RP voltage (0.0708983 V) as the op deck that converged. It
+   runs only where the three earlier methods fail. It ramps the time-zero value of a pwl source, so the startup
+   deck's operating point at ff_hot_high_wcs came out with VDD at 0 V and RP at 1.6e-14 V, which the startup_bias
+   row caught. The startup decks now set their supply ramps after the operating point.
+
+   At the crossing ff_hot_high_wcs the op deck converged in gmin stepping with MS4 and MS5 alone, and fails in
+   gmin stepping, source stepping and the ramped transient operating point once MS6 is added, at w = 1 um, l = 2 um
+   and at w = 0.5 um, l = 10 um. Without MS6 the leak case of the startup bench stops on a time step too small in an
+   npn13G2 of REC3 just after the release, at tt and fast_cold, because NB is still at VDD. MS6 stays, and the
+   crossing has no operating point yet.
 
 Operating point of 32 slope DACs
    The model's first DAC deck held one slope DAC at each code, and its operating point ran for minutes in dynamic
