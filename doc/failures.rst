@@ -55,7 +55,8 @@ Start-up released by a leak on NB
    The floating NB also slowed the 10 ms ramp of startup_slow. On the old ptat, with the shunt, a run at tt took
    15,150 time points and 384 s of CPU, and NB rose to 0.42 V during the ramp. With the new start-up it takes 1,307
    points and 34 s, NB stays under 19 mV, and the start-up lets go at nearly the same point of the ramp (1.91 ms
-   before, 1.69 ms now).
+   before, 1.69 ms now). The old start-up without the shunt takes 15,075 points and 408 s, and the new one with
+   the shunt 1,241 points and 32 s, so the time went with the old start-up, not with the shunt.
 
 Output side
 -----------
