@@ -46,7 +46,7 @@ T {holds nb at vss while
 the kick is on, as the
 nb line has no path of
 its own with the core off,
-and empties it in 0.2 us} 160 80 0 0 0.2 0.2 {}
+and empties it in about 0.2 us} 160 80 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 260 -400 0 0 {name=MS4 l=2u w=4u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {sg13g2_pr/sg13_hv_nmos.sym} 260 -200 0 0 {name=MS5 l=1u w=0.5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 200 -400 0 0 {name=l58 lab=pb}
