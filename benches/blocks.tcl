@@ -516,8 +516,9 @@ proc blocks::law {text} {
     list [dict get $found pin_dbm] [dict get $found vout_v]
 }
 
-# the transistor chain with the codes of its process, from -55 dBm up in 5 dB steps, each level held 10 ns after
-# a first level held 30 ns
+# the transistor chain with the codes of its process, from -55 dBm up in 5 dB steps, each level held 20 ns after
+# a first level held 40 ns, as the transfer sweeps are, and read over its last eight carrier periods with each half
+# printed too
 proc blocks::chain {root folder pins} {
     global env
     set dut {}
@@ -530,7 +531,7 @@ proc blocks::chain {root folder pins} {
     set t 0.0
     set k 0
     foreach pin $pins {
-        set hold [expr {$k == 0 ? 30e-9 : 10e-9}]
+        set hold [expr {$k == 0 ? 40e-9 : 20e-9}]
         append points " [expr {$t + ($k ? 0.1e-9 : 0)}] $pin [expr {$t + $hold}] $pin"
         set t [expr {$t + $hold}]
         incr k
@@ -553,13 +554,20 @@ cac rfac rfin 100p
 save v(vout)
 tran 10p $t 0 10p
 "
-    set t 30e-9
+    set half [expr {4 / 1.95e9}]
+    set t 40e-9
     foreach pin $pins {
-        append deck "meas tran level avg v(vout) from=[expr {$t - 4e-9}] to=$t\necho pin_dbm = $pin\necho vout_v = \$&level\n"
-        set t [expr {$t + 10e-9}]
+        set t1 [expr {$t - 2 * $half}]
+        set t2 [expr {$t - $half}]
+        append deck "meas tran level avg v(vout) from=$t1 to=$t\nmeas tran early avg v(vout) from=$t1 to=$t2\n"
+        append deck "meas tran late avg v(vout) from=$t2 to=$t\n"
+        append deck "echo pin_dbm = $pin\necho vout_v = \$&level\necho early_v = \$&early\necho late_v = \$&late\n"
+        set t [expr {$t + 20e-9}]
     }
     append deck "rusage all\n.endc\n.end\n"
-    law [spice $folder chain $deck]
+    set text [spice $folder chain $deck]
+    set found [measure::figures $text {early_v late_v}]
+    list {*}[law $text] [lmap a [dict get $found early_v] b [dict get $found late_v] {expr {abs($b - $a)}}]
 }
 
 proc blocks::at_reference {} {

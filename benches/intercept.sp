@@ -3,8 +3,8 @@ moult intercept: law error at -40 and 125 C against the 27 C line
 
 vdd vdd 0 {vdd}
 
-* 50 ohm source, ac-coupled off chip, -45 to -15 dBm in 10 dB steps after the same start as the transfer sweeps
-.param hold=10n lead=20n
+* 50 ohm source, ac-coupled off chip, -45 to -15 dBm in 10 dB steps, held as in the transfer sweeps
+.param hold=20n lead=20n
 .csparam hold={hold}
 .csparam lead={lead}
 vpin pin 0 pwl(0 -45 {lead+hold} -45 {lead+hold+0.1n} -35 {lead+2*hold} -35 {lead+2*hold+0.1n} -25

@@ -8,7 +8,7 @@ set pins {-55 -50 -45 -40 -35 -30 -25 -20 -15 -10}
 set params [blocks::fitted $folder corner $env(SIGNOFF_CORNER) 0]
 set vvp [blocks::model $root $folder]
 lassign [blocks::law [blocks::sweep $vvp $params $codes -55 -10 5]] model_pins model_vout
-lassign [blocks::chain $root $folder $pins] chain_pins chain_vout
+lassign [blocks::chain $root $folder $pins] chain_pins chain_vout chain_settling
 if {$model_pins ne $chain_pins} {
     error "the model's levels ($model_pins) differ from the chain's ($chain_pins)"
 }
@@ -25,4 +25,9 @@ foreach pin $pins chain $chain_vout model $model_vout {
 }
 foreach chain $chain_vout model $model_vout {
     puts [format "error_db = %.4f" [expr {($model - $chain) / $slope}]]
+}
+
+# change between the halves of each chain level's window
+foreach change $chain_settling {
+    puts [format "settle_mv = %.3f" [expr {1000 * $change}]]
 }

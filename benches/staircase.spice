@@ -1,6 +1,8 @@
 * 50 ohm source, ac-coupled off chip, level in dBm of available power
-* the first level is held lead ns longer, because the output creeps for tens of ns after the input first comes on
-.param hold=10n lead=20n
+* the first level is held lead ns longer, because the output creeps for tens of ns after the input first comes on.
+* A 5 dB step leaves a tail of about 4.5 ns at tt, so a 10 ns hold still moved 2.2 mV across its window; at 20 ns
+* every level stays within 0.25 mV at tt and slow_hot
+.param hold=20n lead=20n
 .csparam hold={hold}
 .csparam lead={lead}
 vpin pin 0 pwl(0 -45 {lead+hold} -45 {lead+hold+0.1n} -40 {lead+2*hold} -40 {lead+2*hold+0.1n} -35
