@@ -277,3 +277,33 @@ Slope over mismatch below the limit after the trim
    sets SLOPE_CODE 14 at tt for 20.0 mV/dB on the model, the transistors then read 19.86 mV/dB, and in the CI run of
    commit 30fee1c the samples read 18.72 to 20.13 mV/dB, sample 4 below the 19 mV/dB limit. That sample lies 1.14
    mV/dB below the nominal slope, so it would miss even at exactly 20.0 mV/dB. The row stands on the pending list.
+
+Sample 4 low by many groups at once
+   Sample 4 of the slope bench at tt read 18.717 mV/dB against 19.860 nominal, and a deck with the same seed
+   read it again to the last digit. The kit's mm_ok = 0 takes a device's draws out of the sequence, which moves
+   every later device's draw, so each group was taken out instead through a copy of the kit's subcircuit whose
+   mismatch terms are multiplied by zero, which keeps the sequence. With the mismatch of one group off the sample
+   read 19.043 mV/dB for the single-unit rectifier outputs (Q2 and Q4 of the six rectifiers and the replica),
+   18.941 for the fold mirror (MS1 to MS4 and MSP), 18.897 for the ptat cell, 18.860 for the ztat and the slope
+   DAC together, 18.769 for the five tail DACs, and 19.320 for every cell outside the core. The core's other
+   devices take the remaining 0.21 mV/dB. No group explains the sample alone. It lies low because the rectifier
+   outputs (0.33 mV/dB), the fold mirror (0.22), the ptat cell (0.18) and the ZTAT and SB references (0.14) all
+   err the same way.
+
+   The references outside the core are now larger: the ptat pair is 16 units against 128, the NB leg and its
+   stack carry four times the current on four times the width, the ZTAT output mirror runs at l = 2 um, the
+   ZTAT pair and its load have four times the area, and the fold mirror runs at l = 0.75 um with the same w/l.
+   With the SB reference also at 64 units and four times the current, the ten samples read 19.15 to 20.48 mV/dB
+   (sigma 0.38) around a nominal 19.945 mV/dB, sample 4 lowest, and slow_hot read 20.003 mV/dB (`signoff sim
+   signoff/moult.toml slope --corner tt --samples 10`, and the same at slow_hot with `--samples 0`). The extra ptat units move the
+   draws of every cell after the ptat cell, so samples before and after the change differ there by more than the
+   sizes. With only the rectifier outputs mismatched, samples 1, 4 and 5 read -0.006, -0.326 and +0.171 mV/dB
+   off the nominal, about 0.2 mV/dB rms from that group alone. They and the core's other devices were not
+   changed, because the core would have to be redrawn.
+
+SB reference at four times the current lost the operating point at fast_cold
+   With the SB reference at 64 units and its mirror from the slope DAC's sum at four times the current, the
+   slope bench found no operating point at fast_cold (dynamic and true gmin stepping, source stepping and the
+   transient operating point failed). The same deck with the old slope DAC and every other change kept
+   converged in dynamic gmin stepping, as did the deck with every old cell. The SB reference is back at 16
+   units.

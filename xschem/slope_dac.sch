@@ -367,7 +367,7 @@ C {lab_pin.sym} 3480 -450 3 0 {name=l71 lab=sum}
 C {sg13g2_pr/sg13_hv_pmos.sym} 3580 -360 0 0 {name=PCC l=0.5u w=32u ng=2 m=1 model=sg13_hv_pmos spiceprefix=X}
 N 3600 -360 3630 -360 {lab=VDD}
 C {lab_pin.sym} 3630 -360 2 0 {name=l72 lab=VDD}
-C {sg13g2_pr/sg13_hv_pmos.sym} 3840 -360 0 0 {name=POC l=0.5u w=2073.6u ng=128 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 3840 -360 0 0 {name=POC l=0.5u w=518.4u ng=32 m=1 model=sg13_hv_pmos spiceprefix=X}
 N 3860 -360 3890 -360 {lab=VDD}
 C {lab_pin.sym} 3890 -360 2 0 {name=l73 lab=VDD}
 N 3820 -360 3780 -360 {lab=pcas}
@@ -393,16 +393,16 @@ N 3600 -300 3680 -300 {lab=SC}
 C {opin.sym} 3680 -300 0 0 {name=p58 lab=SC}
 T {same diode as
 the ptat nc leg} 3620 155 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 3840 -420 0 0 {name=PO l=2u w=1036.8u ng=128 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 3840 -420 0 0 {name=PO l=2u w=259.2u ng=32 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 3780 -420 0 0 {name=l59 lab=sum}
 N 3780 -420 3820 -420 {lab=sum}
 N 3860 -420 3860 -450 {lab=VDD}
 N 3860 -450 3860 -500 {lab=VDD}
-T {16.2 of the sum into the sb reference,
-four times the tail current so that the
-reference can be 64 units} 3880 -490 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 3840 -20 0 0 {name=SBC l=0.45u w=128u ng=64 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {sg13g2_pr/sg13_hv_nmos.sym} 3880 110 0 1 {name=SBB l=1u w=128u ng=64 m=1 model=sg13_hv_nmos spiceprefix=X}
+T {4.05 of the sum into the sb reference,
+which centres the slope over mismatch at
+20 mV/dB on the extracted core} 3880 -490 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 3840 -20 0 0 {name=SBC l=0.45u w=32u ng=16 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 3880 110 0 1 {name=SBB l=1u w=32u ng=16 m=1 model=sg13_hv_nmos spiceprefix=X}
 N 3600 -20 3820 -20 {lab=SC}
 N 3860 -330 3860 -300 {lab=SB}
 N 3860 -300 3860 -50 {lab=SB}
@@ -422,11 +422,11 @@ N 4040 110 3900 110 {lab=SB}
 N 4040 -300 4100 -300 {lab=SB}
 C {opin.sym} 4100 -300 0 0 {name=p62 lab=SB}
 T {cascode of the
-64 units} 3870 22 0 0 0.2 0.2 {}
-T {64 units at the tails' density,
-diode through its cascode, half
-the mismatch of 16 units
-for 1.2 mA more} 3870 152 0 0 0.2 0.2 {}
+16 units} 3870 22 0 0 0.2 0.2 {}
+T {16 units, diode through
+its cascode, so its mismatch
+to the rectifier tails
+stays near 1 %} 3870 152 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 4120 90 0 1 {name=CSB model=cap_cmim spiceprefix=X w=30u l=30u m=1}
 N 4040 0 4120 0 {lab=SB}
 N 4120 0 4120 60 {lab=SB}
