@@ -165,7 +165,16 @@ N 1330 -190 1330 20 {lab=OUT}
 N 1330 20 1430 20 {lab=OUT}
 N 1430 20 1530 20 {lab=OUT}
 N 1530 20 1530 -30 {lab=OUT}
-N 1530 20 1730 20 {lab=OUT}
+N 1530 20 1680 20 {lab=OUT}
+N 1680 20 1730 20 {lab=OUT}
+C {sg13g2_pr/cap_cmim.sym} 1680 -100 0 0 {name=CB model=cap_cmim spiceprefix=X w=25u l=25u m=1}
+N 1530 -240 1680 -240 {lab=cascode_gate}
+N 1680 -240 1680 -130 {lab=cascode_gate}
+N 1680 -70 1680 20 {lab=OUT}
+T {carries fast output steps to the
+cascode gate, which 25 uA cannot
+slew, so the output device does
+not saturate on the rise} 1700 -230 0 0 0.2 0.2 {}
 C {opin.sym} 1730 20 0 0 {name=p24 lab=OUT}
 C {sg13g2_pr/sg13_hv_nmos.sym} 1410 110 0 0 {name=MK2 l=0.45u w=2u ng=1 m=60 model=sg13_hv_nmos spiceprefix=X}
 C {sg13g2_pr/sg13_hv_nmos.sym} 1410 230 0 0 {name=MK1 l=1u w=2u ng=1 m=60 model=sg13_hv_nmos spiceprefix=X}
