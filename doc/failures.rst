@@ -85,9 +85,18 @@ Overshoot after the step at slow_hot
    real one 9.5 %, still 0.7 % off at 10 ns. The pair now runs at 200 uA and is twice as wide, with a 7 um square
    cmim, and the row reads 0.065 and 0.086 dB at slow_hot.
 
+Follower output device at 1.91 V after the faster follower
+   With the faster input pair, the vce bench read 1.91 V on the follower's output devices at fast_cold and 3.6 V.
+   On the turn-on to -10 dBm at 0.7 GHz VOUT rose to 1.78 V in 5 ns, ahead of the cascode gate, which 25 uA
+   charges, so the output devices saturated (0.07 V), the loop lost hold and VOUT overshot before falling back past
+   the collector. The same run with the cascode's terminals as they were read the same, so the terminal mend was
+   not the cause. A 25 um cmim from the cascode gate to the output carries fast steps to the gate, and the bench
+   reads 1.31 V there. The follower's phase margin is 83 deg at fast_cold and 136 deg at slow_hot.
+
 Creep after the steps at the cold corners
-   With the overshoot gone, step_settle reads 0.092 dB at slow_cold and 0.129 dB at fast_cold, both set by a
-   creep of 2 to 4 mV over the tens of ns after a step, which the final value of the level still carries. A
+   With the overshoot gone, step_settle read 0.092 dB at slow_cold and 0.129 dB at fast_cold before the cascode
+   gate cmim, and 0.187 dB at fast_cold with it. Each is set by a creep of 2 to 4 mV over the tens of ns after a
+   step, which the final value of the level still carries. A
    scratch run at fast_cold that saved the bias lines found SUM creeping as VOUT does, so the creep comes before
    the filter. NC jumps 10 mV with the sign of each VOUT step and recovers over about 20 ns, and the limiter tail
    cascodes follow it. The fold cascode bias jumps 45 mV and recovers over about 10 ns. The follower's 60 sink
