@@ -92,7 +92,7 @@ Follower output device at 1.91 V after the faster follower
    the collector. The same run with the cascode's terminals as they were read the same, so the terminal mend was
    not the cause. A 25 um cmim from the cascode gate to the output carries fast steps to the gate, and the bench
    reads 1.31 V there. The follower's phase margin is 83 deg at fast_cold and 136 deg at slow_hot, and
-   step_settle at slow_hot reads 0.067 and 0.094 dB with the cmim.
+   with the cmim step_settle reads at most 0.095 dB at tt, 0.092 dB at slow_cold and 0.094 dB at slow_hot.
 
 Creep after the steps at the cold corners
    With the overshoot gone, step_settle read 0.092 dB at slow_cold and 0.129 dB at fast_cold before the cascode
