@@ -32,6 +32,10 @@ xfol fin vout drive nb nc vdd 0 follower
 rload vout 0 1k
 cload vout 0 2p
 
+* the wire loads that the macro puts on the filter input and the output
+xwfilter sum 0 cparasitic C=20f
+xwfollower vout 0 cparasitic C=20f
+
 * ztat loop broken between vz and fb, dc closed through the inductor
 lbreak vz fb 1k
 cbreak fb inject 1k
