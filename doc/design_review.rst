@@ -106,3 +106,77 @@ and vce benches.
      - The startup bench adds a 10 ms ramp and two runs at settled supply that begin in each zero-current state
        (core off, cascodes off), held by bench clamps and released at 1 us. Every ratio is printed and judged.
      - startup bench at every corner.
+
+Review of the landed design
+---------------------------
+
+The design as landed at commit ab712bd was read again, with operating points, step, sweep and model decks of the
+readers' own. R11 to R17 are the findings on the circuits, the benches and the cost of CI. The status column gives
+the runs of this repair by bench and corner, on the extracted core unless it says otherwise.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 12 26 26
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix or reason for none
+     - Covered by, and status
+   * - R11
+     - The ptat start-up let go when NB was high, yet with the core off NB had no DC path, because its cascode MNC0
+       takes its gate from the dead NC line. A leak into NB could hold the start-up released with the core off. The
+       30 Gohm solver shunt chose NB = 0.
+     - blocks start-up
+     - The start-up senses a quarter-size copy of the mirror in an NMOS diode, which falls to VSS whenever pb is
+       dead, and a device on the kick line holds NB at VSS while the kick is on. No configuration sets rshunt; the
+       transient operating point ramps the supply where newton, gmin and source stepping fail.
+     - startup bench, with a case that holds the core off while 10 nA leaks into NB: 1 at the four corners, against
+       -1.6e-11 on the old ptat at tt. Project row startup_bias bounds the settled core voltage (0.071 to 0.124 V at
+       the four corners). The whole macro's operating point converges without the shunt at the four corners. At the
+       crossing ff_hot_high_wcs it still fails (crossed-op on the pending list).
+   * - R12
+     - Slope sigma over mismatch 1.40 % (0.28 mV/dB), spread over the ptat pair, the SB and NB references, the fold
+       and ZTAT mirrors and MP4; sample 4 about 4 sigma low.
+     - blocks slope_mismatch
+     - Sample 4 traced by device group (doc/failures.rst). Larger references: ptat pair at 16 and 128 units, the NB
+       leg four times larger, the ZTAT mirror and pair at 2 um, the fold mirror at 0.75 um.
+     - slope_mismatch, ten samples at tt with the typical codes.
+   * - R13
+     - The spare-collector line sat 0.28 to 0.38 V below the limiter outputs, suspected of soft saturation and of
+       the 0.46 dB tail at slow_hot.
+     - blocks step_settle
+     - Ruled out by two step runs at slow_hot (self-heating off: 0.43 and 0.51 dB; spare line 0.3 V higher: 0.41
+       and 0.46 dB). The tail was the follower's overshoot inside the Sallen-Key loop; the follower is faster, and
+       a cmim bootstraps its cascode gate to the output. The spare return is unchanged.
+     - step_settle: slow_hot 0.067 to 0.094 dB, met. fast_cold 0.053 to 0.187 dB, missed, from a creep before the
+       filter that follows kicks of NC and of the fold cascode bias (step_settle on the pending list).
+   * - R14
+     - Sweep levels were read before VOUT settled: a 20 ns hold moved slow_hot levels by up to 7.4 mV.
+     - eats margin
+     - Every sweep deck prints the mean of each half of its window, four input periods each, and its script prints
+       the change. Levels are held 20 ns: at 10 ns a tt level still moved 2.2 mV across its window, at 20 ns 0.23 mV
+       at tt and 0.24 mV at slow_hot.
+     - project rows law_settling, intercept_settling and model_settling, 0.5 mV on every level of every sweep.
+   * - R15
+     - Figures that passed on a broken circuit: the step thresholds from the run's own swing, the startup ratio
+       against an operating point that may be dead too, the law reference's temperature never read.
+     - hides faults
+     - Rows on the step's swing and on the settled core voltage; the law script requires the reference sweep's own
+       temperature and supply.
+     - project rows step_swing and startup_bias; tests/benches.test (a reference at 125 C fails); tests/decks.test
+       runs the control sections of the s11, loops and step decks on circuits of known reflection, phase margin and
+       rise time.
+   * - R16
+     - CI took 466.5 CPU-minutes and started sign-off at -j 8 whatever the cores.
+     - blocks landing
+     - Sign-off starts at -j $(nproc). The law bench gives the slope rows, so the slope bench is gone; the vce run
+       ends 5 ns after the step back; the limiter steps at 5 ps; the core's configuration simulates the finger-joined
+       extraction; shorted dummy bipolars leave the extraction.
+     - measured clean-clone run in the README; ci-time on the pending list while over 200 CPU-minutes.
+   * - R17
+     - The replica sinks on SUM ran in triode at idle, 4.6 % under their reference at tt.
+     - eats margin
+     - Their cascodes take the current from the fold output, where they have 1.7 to 2.6 V, and the sinks sit at
+       0.33 to 0.50 V against saturation voltages of 0.21 to 0.24 V.
+     - law at -45 dBm; the sinks read +0.2 to +0.4 % against their reference at the four corners (operating points).

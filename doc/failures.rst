@@ -193,6 +193,15 @@ Slow tail after level changes
    by 1.35 pF). A first version that took the cascode gate's current from the fold cascode bias moved the tail to
    that line, which is kicked by the wide fold cascodes, so the branch has its own PMOS mirror.
 
+Sweep levels read while they still moved
+   The transfer sweeps held each level 10 ns and averaged its last 4 ns. With the window split into two halves of
+   four input periods, the tt sweep of the extracted core (`signoff sim signoff/moult.toml law --corner tt`) moved
+   0.32 to 2.16 mV from one half to the other, always downwards, so a 5 dB step leaves a tail of about 4.5 ns. With
+   `--at hold=20n` the change was 0.23 mV at most and the levels read 1.3 to 2.5 mV lower, and with 40 ns 0.14 mV
+   and a further 0.2 to 1.9 mV lower. A 20 ns hold passes the 0.5 mV check at tt and at slow_hot, and sweeps now
+   hold every level 20 ns. The check does not see a creep much slower than the window, which still moves the low
+   levels by about 2 mV between 20 and 40 ns.
+
 Intercept moving with the supply
    The rectifier currents fell 0.6 % from 3.3 to 3.0 V, which moved the intercept about 0.3 dB. The rectifier
    tail sinks' bottom devices sat at 0.33 V drain-source, near triode, so their cascodes passed the swing of the
