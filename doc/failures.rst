@@ -306,4 +306,5 @@ SB reference at four times the current lost the operating point at fast_cold
    slope bench found no operating point at fast_cold (dynamic and true gmin stepping, source stepping and the
    transient operating point failed). The same deck with the old slope DAC and every other change kept
    converged in dynamic gmin stepping, as did the deck with every old cell. The SB reference is back at 16
-   units.
+   units. The slope then reads 19.946 mV/dB at tt and 20.404 at fast_cold nominal, and sample 4 reads 19.145
+   (its deck rerun by hand with the SB reference changed back). The other nine samples were not rerun.
