@@ -72,8 +72,8 @@ C {sg13g2_pr/sg13_hv_pmos.sym} 620 -400 0 1 {name=MP1 l=2u w=64u ng=8 m=1 model=
 C {sg13g2_pr/sg13_hv_pmos.sym} 1080 -400 0 0 {name=MP2 l=2u w=16u ng=2 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {sg13g2_pr/sg13_hv_nmos.sym} 580 -200 0 0 {name=MC1 l=0.45u w=8u ng=4 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {sg13g2_pr/sg13_hv_nmos.sym} 1120 -200 0 1 {name=MC2 l=0.45u w=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {sg13g2_pr/npn13G2.sym} 620 -40 0 1 {name=Q1[15:0] model=npn13G2 spiceprefix=X Nx=1}
-C {sg13g2_pr/npn13G2.sym} 1080 -40 0 0 {name=Q2[127:0] model=npn13G2 spiceprefix=X Nx=1}
+C {sg13g2_pr/npn13G2.sym} 620 -40 0 1 {name=Q1[7:0] model=npn13G2 spiceprefix=X Nx=1}
+C {sg13g2_pr/npn13G2.sym} 1080 -40 0 0 {name=Q2[63:0] model=npn13G2 spiceprefix=X Nx=1}
 C {sg13g2_pr/rsil.sym} 1100 90 0 0 {name=RP model=rsil spiceprefix=X w=1u l=536.7u b=0 m=1 body=VSS}
 C {sg13g2_pr/sg13_hv_nmos.sym} 800 -200 0 0 {name=MF l=0.45u w=4u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {sg13g2_pr/rsil.sym} 700 90 0 0 {name=RA model=rsil spiceprefix=X w=0.5u l=1000u b=0 m=1 body=VSS}
@@ -352,10 +352,11 @@ holds vce1 near vbe} 610 -158 0 0 0.2 0.2 {}
 T {holds vce2 near vbe} 970 -158 0 0 0.2 0.2 {}
 T {base driver, its drain
 current also sets vb} 830 -158 0 0 0.2 0.2 {}
-T {16 units on the small side,
-each with 10 % area mismatch,
-so the ratio errs 0.75 %} 470 2 0 0 0.2 0.2 {}
-T {128 units at a quarter
+T {eight units on the small side,
+each with 10 % area mismatch; 16
+and 128 lose the fast_cold op point
+beside the start-up's nb clamp} 470 2 0 0 0.2 0.2 {}
+T {64 units at a quarter
 of q1's current, ln 32} 900 -20 0 0 0.2 0.2 {}
 T {vt ln 32 over it
 sets 25 uA at 27 C} 1115 140 0 0 0.2 0.2 {}
