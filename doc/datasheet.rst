@@ -340,7 +340,7 @@ VOUT follows
    VOUT = S (P\ :sub:`in` - P\ :sub:`0`)
 
 where S is the slope in mV/dB, P\ :sub:`in` the available input power in dBm and P\ :sub:`0` the intercept, the
-input power at which the fitted line crosses 0 V. The slope bench fits the line from -45 to -10 dBm in 5 dB steps,
+input power at which the fitted line crosses 0 V. The law bench fits the line from -45 to -10 dBm in 5 dB steps,
 and the law rows judge each level against the line of the same process at 27 C and 3.3 V. At tt the CI run of
 commit b23479f (``bash .ci/run`` in a clean clone, slope bench, extracted core, mid-scale codes) gave 20.19 mV/dB and
 an intercept of -69.7 dBm, from these levels:

@@ -139,8 +139,11 @@ the runs of this repair by bench and corner, on the extracted core unless it say
      - Slope sigma over mismatch 1.40 % (0.28 mV/dB), spread over the ptat pair, the SB and NB references, the fold
        and ZTAT mirrors and MP4; sample 4 about 4 sigma low.
      - blocks slope_mismatch
-     - Sample 4 traced by device group (doc/failures.rst). Larger references: ptat pair at 16 and 128 units, the NB
-       leg four times larger, the ZTAT mirror and pair at 2 um, the fold mirror at 0.75 um.
+     - Sample 4 traced by device group (doc/failures.rst): the rectifier outputs, the fold mirror, the ptat cell
+       and the ZTAT and SB references all err the same way. Larger MOS references: the NB leg four times wider, the
+       ZTAT mirror and pair at l = 2 um, the fold mirror at 0.75 um. The ptat pair at 16 and 128 units lost the
+       fast_cold operating point beside the start-up's NB clamp and stays at 8 and 64. The rectifier outputs stay
+       single units, since more would mean a redrawn core.
      - slope_mismatch, ten samples at tt with the typical codes.
    * - R13
      - The spare-collector line sat 0.28 to 0.38 V below the limiter outputs, suspected of soft saturation and of

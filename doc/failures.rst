@@ -180,7 +180,8 @@ Slope spread from the ptat core, not the NB reference
    The NB reference is four series stages of four units (a single device four times as long broke the tails'
    temperature law), the ZTAT output mirror is four times wider and the SB reference has 16 units. The tails now
    spread 1.5 % and the rectifier tails 1.25 %, and the slope spreads 19.26 to 20.14 mV/dB (sigma 0.30) over the
-   ten samples on the schematic.
+   ten samples on the schematic. Note that mm_ok=0 also moves the draws of every later device, so those runs with
+   the ptat core's mismatch off were other samples as well (Sample 4 low by many groups at once, below).
 
 Slow tail after level changes
    After a -40 to -10 dBm step VOUT dipped and crept for 20 ns, and after the step back it settled only after
@@ -383,7 +384,8 @@ Sample 4 low by many groups at once
    outputs (0.33 mV/dB), the fold mirror (0.22), the ptat cell (0.18) and the ZTAT and SB references (0.14) all
    err the same way.
 
-   The references outside the core are now larger: the ptat pair is 16 units against 128, the NB leg and its
+   The references outside the core were made larger: the ptat pair 16 units against 128 (since back at 8 and 64,
+   Larger ptat pair lost the operating point beside the NB clamp), the NB leg and its
    stack carry four times the current on four times the width, the ZTAT output mirror runs at l = 2 um, the
    ZTAT pair and its load have four times the area, and the fold mirror runs at l = 0.75 um with the same w/l.
    With the SB reference also at 64 units and four times the current, the ten samples read 19.15 to 20.48 mV/dB
@@ -401,3 +403,11 @@ SB reference at four times the current lost the operating point at fast_cold
    converged in dynamic gmin stepping, as did the deck with every old cell. The SB reference is back at 16
    units. The slope then reads 19.946 mV/dB at tt and 20.404 at fast_cold nominal, and sample 4 reads 19.145
    (its deck rerun by hand with the SB reference changed back). The other nine samples were not rerun.
+
+Larger ptat pair lost the operating point beside the NB clamp
+   With the start-up's NB clamp (MS6) and the larger references together, the law bench found no operating point
+   at fast_cold (gmin stepping, source stepping and the ramped transient operating point failed, on the sources of
+   commit b36e230). An op deck at fast_cold converged with the ptat pair back at 8 and 64 units (rptop 0.070807 V),
+   and with the NB leg back at its old size and the pair at 16 and 128 (0.070659 V). The pair is back at 8 and 64
+   units, which also saves the CPU of 72 npn13G2 instances in every whole-macro run, and the NB leg keeps four
+   times its width. With it the op deck converges at tt, slow_cold, slow_hot and fast_cold.

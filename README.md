@@ -32,7 +32,7 @@ figure comes from the sign-off run of `.ci/run` named under the table (`signoff 
 `build/signoff/moult/spec/`), read from the figures that each run of that folder printed.
 Where a bench prints a figure at several levels or samples, the cell gives its range.
 
-The whole-macro benches (law, slope, intercept, step, ripple, s11, supply and startup) simulate the drawn core from
+The whole-macro benches (law, intercept, step, ripple, s11, supply and startup) simulate the drawn core from
 its extraction, with the bias, DAC, summer, filter and follower cells on their schematics. The model benches (model,
 model_law and trim) run the real-number model on tables from block runs, and the model bench also runs the chain
 with the extracted core. The limiter, loops and startup_slow benches run leaf cells on their schematics, and vce runs
@@ -237,11 +237,15 @@ signoff/core.toml core --schematic` on commit b23479f).
 Magic extracts each finger of a MOS as a device of its own, which made the core's 44 transistors 608 PSP instances
 and a sweep of the macro 1.8 times slower than with the transistors joined. `make layout` therefore also writes
 build/layout/core.pex.spice: Magic's netlist with the fingers of each transistor joined into one device with ng
-fingers, as the schematic draws them, by layout/reduce.tcl (tests in tests/layout.test). signoff/moult.toml names it
-as the core's extraction, and signoff checks it against the schematic and against Magic's capacitance before every
-run; every capacitor of Magic's netlist is kept. At tt the slope read 20.164 mV/dB on it and 20.169 mV/dB on
-Magic's own netlist, and the eight levels of the sweep agreed within 0.5 mV (`signoff sim signoff/moult.toml slope
---corner tt` on commits 07dfb77 and c36fb13). signoff/core.toml simulates Magic's own netlist.
+fingers, as the schematic draws them, and the 22 dummy npn13G2 instances, shorted on every terminal, left out, by
+layout/reduce.tcl (tests in tests/layout.test). Both configurations name it as the core's extraction, and signoff
+checks it against the schematic and against Magic's capacitance before every run; every capacitor of Magic's netlist
+is kept. `make layout` gets Magic's own netlist with `signoff extract -D extraction= signoff/core.toml core`, which
+empties the variable that names it. At tt the slope read 20.164 mV/dB on the joined netlist and 20.169 mV/dB on
+Magic's own, and the eight levels of the sweep agreed within 0.5 mV (the former slope bench at tt on commits 07dfb77
+and c36fb13). The core's row at tt read 592.57 uA on the joined netlist in 123 s of CPU and 592.79 uA on Magic's own
+in 230 s (`signoff sim signoff/core.toml core --corner tt`, on the sources of commit 9477a88 and on the same without the
+extracted key).
 
 The extraction costs S11 at tt 2.5 dB: -20.9 dB on the schematic and -18.4 dB on the extracted core (`signoff sim
 signoff/moult.toml s11 --corner tt`, with and without `--schematic`, on commit 07dfb77). `make schematic-figures`
@@ -286,15 +290,16 @@ main job, a transfer sweep at tt printed as VOUT against input power:
     bash .ci/run
     make sweep
 
-`.ci/run` netlists every schematic, draws and extracts the core (`make netlists layout`), runs the Tcl tests and
-the model's testbench (`make test`), runs `signoff run signoff/core.toml` and `signoff run signoff/moult.toml`
-whole, prints `signoff/pending` and fails on SIGNOFF FAIL or ERROR from either. Other targets:
+`.ci/run` netlists every schematic, draws and extracts the core (`make netlists layout`), runs the Tcl tests, the
+known-answer decks and the model's testbench (`make test`), runs `signoff run signoff/core.toml` on one core beside
+`signoff run signoff/moult.toml` on every core (`-j $(nproc)`), both whole, prints `signoff/pending` and the CPU time
+of the run, and fails on SIGNOFF FAIL or ERROR from either. Other targets:
 
 | Target | Does |
 |---|---|
 | `make model` | builds the model's sweep top into build/model/sweep.vvp |
 | `make trim` | runs the production trim on the model of each process and writes trim/codes.spice |
-| `make frequencies` | runs the slope bench at tt at 0.7, 1.95 and 2.7 GHz and prints slope and intercept |
+| `make frequencies` | runs the law bench at tt at 0.7, 1.95 and 2.7 GHz and prints slope and intercept |
 | `make plots` | redraws the committed plots from the last sign-off run, and the drawn core |
 | `make characteristics` | writes doc/characteristics.rst, a table of each row's worst value, corner and source, from the last sign-off run's values.csv |
 | `make crossed` | runs the crossed corners (crossed/README.rst) |
