@@ -27,7 +27,7 @@ Results
 -------
 
 The table gives every row of the specification and the project's own rows at the four sign-off corners, with the
-codes of trim/codes.spice: every stage code at 8, and SLOPE_CODE 14 at typical and slow process and 15 at fast. Every
+codes of trim/codes.spice: every stage code at 8, and SLOPE_CODE 14 at every process. Every
 figure comes from the sign-off run of `.ci/run` named under the table (`signoff run signoff/moult.toml`, report in
 `build/signoff/moult/spec/`), read from the figures that each run of that folder printed.
 Where a bench prints a figure at several levels or samples, the cell gives its range.
@@ -64,15 +64,21 @@ every leaf on its schematic at 3.6 V.
 | step_settle | <= 0.1 | dB | 0.028 to 0.046 | 0.05 to 0.06 | 0.407 to 0.461 | 0.02 to 0.118 |
 | trim_codes | <= 0 |  | 0 |  | 0 | 0 |
 
-Run: `bash .ci/run` in a clean clone of commit 30fee1c on 2026-12-20, with an empty HOME. Its macro verdict was SIGNOFF FAIL, on one row that was not yet on the pending
-list: slope_mismatch, whose sample 4 reads 18.72 mV/dB with the trimmed codes (doc/failures.rst, Slope over mismatch
-below the limit after the trim). The row stands on the pending list now; no clean-clone run of the commit that adds
-it was made. Its fault check and the core's configuration had not finished when this was written. The rows
-limiter_drift (loaded limiter tile gain against 27 C, 0.1 dB budget a stage), startup_slow (10 ms supply ramp),
-step_settle (settling from 10 ns after the step), intercept_balance (tilt of the law between -40 and 125 C at tt)
-and trim_codes (codes of the trim that differ from trim/codes.spice) are the project's own. slope_mismatch is ten
-fixed-seed mismatch samples at tt, and vce is taken at 3.6 V at every corner. Rows that are not met are listed with
-their reasons in `signoff/pending`, which CI prints.
+Run: `bash .ci/run` in a clean clone of commit 30d22fe on 2026-12-21, with an empty HOME. Its spec check of the macro ended after 3,857 s with 21 of 25 items passed, and the core's configuration gave SIGNOFF PASS. The locked
+rows ripple and vce and the project rows limiter_drift and step_settle were missed and stand on the pending list
+with their reasons. The ripple rose with the follower that was made faster for the slow_hot tail, and the vce deck
+(every leaf on its schematic) found no operating point at slow_hot. The ten mismatch samples of slope_mismatch read
+19.32 to 20.30 mV/dB around a nominal 20.07 mV/dB. Sample 5 of the law bench found its operating point only in
+the ramped transient operating point, which signoff notes.
+
+The rows limiter_drift (loaded limiter tile gain against 27 C, 0.1 dB budget a stage), startup_slow (10 ms supply
+ramp), startup_bias (settled core voltage of the startup bench's operating point, which a dead core cannot meet),
+step_settle (settling from 10 ns after the step), step_swing (the settled rise that sets the step's thresholds),
+law_settling, intercept_settling and model_settling (change of VOUT between the halves of each sweep level's
+window, four input periods each), intercept_balance (tilt of the law between -40 and 125 C at tt) and trim_codes
+(codes of the trim that differ from trim/codes.spice) are the project's own. slope_mismatch is ten fixed-seed
+mismatch samples at tt, and vce is taken at 3.6 V at every corner. Every sweep holds each level 20 ns after a
+40 ns first level. Rows that are not met are listed with their reasons in `signoff/pending`, which CI prints.
 
 The same rows at mid-scale codes (every code at 8 and SLOPE_CODE at 16), before the trim, from `signoff run
 signoff/moult.toml --only spec` on the sources of commit f4dd392 with trim/codes.spice at mid-scale and the solver
@@ -97,25 +103,25 @@ SLOPE_CODE alone, which scales the rectifier currents, so the rows that do not f
 | ztat_stability | 60.87 | 62.86 | 61.62 | 61.84 |
 | step_settle | 0.027 to 0.048 | 0.052 to 0.059 | 0.413 to 0.458 | |
 
-The law at the four corners from the CI run (bench law, extracted core), drawn by `make plots`, which needs gnuplot
-(Debian's gnuplot-nox):
+The law at the four corners from the CI run of commit 30fee1c (bench law, extracted core), drawn by `make plots`,
+which needs gnuplot (Debian's gnuplot-nox). The plots were not redrawn from the run of 30d22fe.
 
 ![VOUT against input power](doc/transfer.png)
 
 ![Law error against the 27 C, 3.3 V line](doc/law_error.png)
 
-The transfer curve at tt from the same run (bench slope, extracted core):
+The transfer curve at tt from the same run (bench law, extracted core):
 
 | Pin (dBm) | VOUT (V) |
 |---|---|
-| -45 | 0.6207 |
-| -40 | 0.7225 |
-| -35 | 0.8246 |
-| -30 | 0.9247 |
-| -25 | 1.0255 |
-| -20 | 1.1242 |
-| -15 | 1.2210 |
-| -10 | 1.3132 |
+| -45 | 0.6124 |
+| -40 | 0.7142 |
+| -35 | 0.8178 |
+| -30 | 0.9192 |
+| -25 | 1.0213 |
+| -20 | 1.1209 |
+| -15 | 1.2187 |
+| -10 | 1.3117 |
 
 Real-number model
 -----------------
@@ -263,18 +269,26 @@ what missed there.
 CPU time
 --------
 
-One transfer sweep of the whole macro (bench slope, 100 ns of transient at 1.95 GHz) takes 345 to 435 s of CPU at
-every corner since the solver options keep Sparse from filling in the cold matrices; before, the same sweep took
-452 s at tt and 2214 s at slow_cold (doc/failures.rst, Slow-corner sweeps spent their time factoring the matrix).
-A model bench at tt, with its block runs and one chain run, takes about 13 minutes of CPU, and a block run for the
-model_law or trim bench 5 to 9 minutes.
+One transfer sweep of the whole macro (bench law at tt, eight levels held 20 ns after a 40 ns first level, 180 ns
+of transient at 1.95 GHz) takes about 790 s of CPU on the extracted core, against 466 s with 10 ns levels. The law
+bench runs one sweep at tt and two at the other corners, and the ten mismatch samples one each.
 
-The CI run named above had passed 75 minutes on 8 cores when this was written, with its spec check done after
-68 minutes (4087 s) and its fault check still running, and a sweep of three frequencies and two supply runs of
-this work ran beside it for its first half hour (up to three more simulations). That is past the 60 minutes aimed
-for, which stands on the pending list (ci-time). The longest single runs
-are the law sweeps at the slow and fast corners, two sweeps each, the intercept run at tt (three sweeps), and the
-model bench and the fault that reruns it.
+The changes to the decks were each checked on one run against the figures before them, on the sources of commit
+9477a88 before the circuit repairs (`signoff sim signoff/moult.toml BENCH --corner CORNER`, CPU from `time`):
+
+| Change | Run | Before | After |
+|---|---|---|---|
+| law window of eight input periods instead of 4 ns | law, tt, 10 ns levels | 0.6207 to 1.3132 V, 19.86 mV/dB (CI run of 30fee1c) | 0.62069 to 1.31323 V, 19.857 mV/dB |
+| levels held 20 ns instead of 10 ns | law, tt | 19.857 mV/dB, conformance -0.321 to 0.195 dB, levels moving up to 2.16 mV | 19.885 mV/dB, -0.305 to 0.186 dB, up to 0.23 mV |
+| vce run ends 5 ns after the step back (75 ns, not 85 ns) | vce, slow_cold, 3.6 V | 1.268 V (1,593 s for four corners in the CI run of ab712bd) | 1.2684 V, 312 s |
+| limiter tile at 5 ps steps instead of 2 ps | limiter, fast_cold | -0.1568 dB (774 s for four corners in the same run) | -0.1566 dB, 85 s |
+| core's configuration on the finger-joined extraction | core, tt | 592.79 uA on Magic's netlist, 230 s | 592.57 uA, 123 s |
+| shorted dummy npn13G2 instances left out of the extraction | s11, tt | -18.38 dB | -18.379 dB |
+
+The 20 ns levels cost the most. At 10 ns a tt level still moved 2.2 mV across its window, which the settling rows
+(law_settling, intercept_settling, model_settling) do not allow.
+
+The clean-clone run named above had its macro spec check done after 3,857 s on 8 cores; its fault check was still running when this was written, and its total CPU time is not recorded here. That is over the 200 CPU-minutes aimed for, which stands on the pending list (ci-time).
 
 Running it
 ----------
