@@ -144,7 +144,8 @@ the runs of this repair by bench and corner, on the extracted core unless it say
        ZTAT mirror and pair at l = 2 um, the fold mirror at 0.75 um. The ptat pair at 16 and 128 units lost the
        fast_cold operating point beside the start-up's NB clamp and stays at 8 and 64. The rectifier outputs stay
        single units, since more would mean a redrawn core.
-     - slope_mismatch, ten samples at tt with the typical codes.
+     - slope_mismatch, ten samples at tt with the typical codes: 19.32 to 20.30 mV/dB around a nominal 20.07 mV/dB
+       in the clean-clone CI run of commit 30d22fe, met. The sigma aimed for (0.15 mV/dB) is not reached.
    * - R13
      - The spare-collector line sat 0.28 to 0.38 V below the limiter outputs, suspected of soft saturation and of
        the 0.46 dB tail at slow_hot.
@@ -152,15 +153,18 @@ the runs of this repair by bench and corner, on the extracted core unless it say
      - Ruled out by two step runs at slow_hot (self-heating off: 0.43 and 0.51 dB; spare line 0.3 V higher: 0.41
        and 0.46 dB). The tail was the follower's overshoot inside the Sallen-Key loop; the follower is faster, and
        a cmim bootstraps its cascode gate to the output. The spare return is unchanged.
-     - step_settle: slow_hot 0.067 to 0.094 dB, met. fast_cold 0.053 to 0.187 dB, missed, from a creep before the
-       filter that follows kicks of NC and of the fold cascode bias (step_settle on the pending list).
+     - step_settle in the clean-clone CI run of commit 30d22fe: met at tt and slow_cold, 0.118 to 0.200 dB at
+       slow_hot and up to 0.130 dB at fast_cold, where a creep before the filter follows kicks of NC and of the fold
+       cascode bias (step_settle on the pending list). The faster follower raised the 0.7 GHz ripple over its limit
+       at tt, slow_cold and fast_cold (ripple on the pending list).
    * - R14
      - Sweep levels were read before VOUT settled: a 20 ns hold moved slow_hot levels by up to 7.4 mV.
      - eats margin
      - Every sweep deck prints the mean of each half of its window, four input periods each, and its script prints
        the change. Levels are held 20 ns: at 10 ns a tt level still moved 2.2 mV across its window, at 20 ns 0.23 mV
        at tt and 0.24 mV at slow_hot.
-     - project rows law_settling, intercept_settling and model_settling, 0.5 mV on every level of every sweep.
+     - project rows law_settling, intercept_settling and model_settling, 0.5 mV on every level of every sweep, all
+       met in the clean-clone CI run of commit 30d22fe.
    * - R15
      - Figures that passed on a broken circuit: the step thresholds from the run's own swing, the startup ratio
        against an operating point that may be dead too, the law reference's temperature never read.
