@@ -133,8 +133,9 @@ the runs of this repair by bench and corner, on the extracted core unless it say
        transient operating point ramps the supply where newton, gmin and source stepping fail.
      - startup bench, with a case that holds the core off while 10 nA leaks into NB: 1 at the four corners, against
        -1.6e-11 on the old ptat at tt. Project row startup_bias bounds the settled core voltage (0.071 to 0.124 V at
-       the four corners). The whole macro's operating point converges without the shunt at the four corners. At the
-       crossing ff_hot_high_wcs it still fails (crossed-op on the pending list).
+       the four corners). The whole macro's operating point on the extracted core converges without the shunt at the
+       four corners, one mismatch sample only through the ramped transient operating point. The vce deck at slow_hot
+       and 3.6 V finds none (vce on the pending list), nor does the crossing ff_hot_high_wcs (crossed-op).
    * - R12
      - Slope sigma over mismatch 1.40 % (0.28 mV/dB), spread over the ptat pair, the SB and NB references, the fold
        and ZTAT mirrors and MP4; sample 4 about 4 sigma low.
