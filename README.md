@@ -40,31 +40,36 @@ every leaf on its schematic at 3.6 V.
 
 | Row | Limit | Unit | tt | slow_cold | slow_hot | fast_cold |
 |---|---|---|---|---|---|---|
-| conformance | >= -1.5, <= 1.5 | dB | -0.32 to 0.195 | -0.726 to -0.19 | -1.211 to -0.375 | -0.742 to -0.048 |
-| slope | >= 19.0, <= 21.0 | mV/dB | 19.86 | 19.96 | 19.98 | 20.3 |
-| slope_mismatch | >= 19.0, <= 21.0 | mV/dB | 18.72 to 20.13 |  |  |  |
-| function_tt | >= 50, <= 150 | mV | 92.16 to 102.1 |  |  |  |
-| function | >= 50, <= 150 | mV | 92.16 to 102.1 | 93.45 to 102.4 | 91.28 to 108.2 | 94.7 to 103.7 |
-| response_rise | <= 4.0 | ns | 2.025 | 2.232 | 2.947 | 1.429 |
-| response_fall | <= 4.0 | ns | 2.153 | 2.298 | 3.245 | 1.596 |
-| response_rise_fast (stretch) | <= 2.2 | ns | 2.025 | 2.232 | 2.947 | 1.429 |
-| response_fall_fast (stretch) | <= 2.2 | ns | 2.153 | 2.298 | 3.245 | 1.596 |
-| ripple | <= 20 | mV | 8.097 to 13.14 | 9.63 to 13.95 | 3.5 to 10.41 | 14.03 to 15.9 |
+| conformance | >= -1.5, <= 1.5 | dB | -0.326 to 0.204 | -0.695 to 0.042 | -1.203 to -0.653 | -0.791 to 0.05 |
+| slope | >= 19.0, <= 21.0 | mV/dB | 20.07 | 20.34 | 20.03 | 20.62 |
+| slope_mismatch | >= 19.0, <= 21.0 | mV/dB | 19.32 to 20.3 |  |  |  |
+| function_tt | >= 50, <= 150 | mV | 93.01 to 103.6 |  |  |  |
+| function | >= 50, <= 150 | mV | 93.01 to 103.6 | 95.53 to 104.5 | 92.31 to 103.9 | 96.21 to 105.7 |
+| response_rise | <= 4.0 | ns | 1.786 | 1.874 | 2.511 | 1.209 |
+| response_fall | <= 4.0 | ns | 1.958 | 2 | 2.988 | 1.427 |
+| response_rise_fast (stretch) | <= 2.2 | ns | 1.786 | 1.874 | 2.511 | 1.209 |
+| response_fall_fast (stretch) | <= 2.2 | ns | 1.958 | 2 | 2.988 | 1.427 |
+| ripple | <= 20 | mV | 25.89 to 31.56 | 30.87 to 36.52 | 4.259 to 14.23 | 22.02 to 27.62 |
 | s11 | <= -10 | dB | -18.38 | -17.45 | -12.94 | -13.16 |
-| vce | <= 1.5 | V | 1.254 | 1.268 | 1.141 | 1.337 |
-| supply_current | <= 30 | mA | 16.07 to 18.56 |  |  |  |
+| vce | <= 1.5 | V | 1.185 | 1.249 | no value | 1.26 |
+| supply_current | <= 30 | mA | 16.16 to 18.65 |  |  |  |
 | startup | >= 0.95, <= 1.05 |  | 1 | 1 | 1 | 1 |
-| follower_stability | >= 45 | deg | 92.98 | 86.27 | 103.8 | 82.09 |
-| ztat_stability | >= 45 | deg | 60.87 | 62.86 | 61.62 | 61.83 |
-| model_agreement | >= -0.5, <= 0.5 | dB | -0.0482 to 0.3841 |  |  |  |
-| conformance_45db (stretch) | >= -1.0, <= 1.0 | dB | -0.2501 to 0.2605 | -0.5544 to -0.1358 | -3.17 to -0.9802 | -0.8756 to 0.0366 |
-| intercept_balance | >= -0.25, <= 0.25 | dB | 0.238 |  |  |  |
+| follower_stability | >= 45 | deg | 106.6 | 82.09 | 135.7 | 82.68 |
+| ztat_stability | >= 45 | deg | 57.16 | 58.73 | 57.69 | 57.98 |
+| model_agreement | >= -0.5, <= 0.5 | dB | 0.0758 to 0.3251 |  |  |  |
+| conformance_45db (stretch) | >= -1.0, <= 1.0 | dB | -0.2293 to 0.2806 | -0.7153 to -0.045 | -3.977 to -0.8132 | -0.8942 to 0.1573 |
+| intercept_balance | >= -0.25, <= 0.25 | dB | 0.032 |  |  |  |
+| intercept_settling | <= 0.5 | mV | 0 to 0.272 |  |  |  |
 | startup_slow | >= 0.95, <= 1.05 |  | 1 | 1 | 1 | 1 |
-| limiter_drift | >= -0.1, <= 0.1 | dB | 0 | -0.1046 | -0.0854 | -0.1568 |
-| step_settle | <= 0.1 | dB | 0.028 to 0.046 | 0.05 to 0.06 | 0.407 to 0.461 | 0.02 to 0.118 |
+| limiter_drift | >= -0.1, <= 0.1 | dB | 0 | -0.1046 | -0.08543 | -0.1569 |
+| law_settling | <= 0.5 | mV | 0.013 to 0.147 | 0 to 0.188 | 0 to 0.263 | 0.003 to 0.1 |
+| step_swing | >= 0.5, <= 0.7 | V | 0.5958 | 0.6046 | 0.594 | 0.6136 |
+| step_settle | <= 0.1 | dB | 0.051 to 0.079 | 0.031 to 0.048 | 0.118 to 0.2 | 0.008 to 0.13 |
+| model_settling | <= 0.5 | mV | 0.014 to 0.209 |  |  |  |
 | trim_codes | <= 0 |  | 0 |  | 0 | 0 |
+| startup_bias | >= 0.05, <= 0.16 | V | 0.09215 | 0.07084 | 0.1242 | 0.07081 |
 
-Run: `bash .ci/run` in a clean clone of commit 30d22fe on 2026-12-21, with an empty HOME. Its spec check of the macro ended after 3,857 s with 21 of 25 items passed, and the core's configuration gave SIGNOFF PASS. The locked
+Run: `bash .ci/run` in a clean clone of commit 30d22fe on 2026-12-21, with an empty HOME. Its macro verdict was SIGNOFF FAIL, with 21 of 25 spec items passed and both planted faults caught, and the core's configuration gave SIGNOFF PASS. The locked
 rows ripple and vce and the project rows limiter_drift and step_settle were missed and stand on the pending list
 with their reasons. The ripple rose with the follower that was made faster for the slow_hot tail, and the vce deck
 (every leaf on its schematic) found no operating point at slow_hot. The ten mismatch samples of slope_mismatch read
@@ -215,7 +220,7 @@ Both from the extracted core at tt with the trimmed codes. Against supply, from 
 the 3.3 V sweep (-0.15 to -0.18 dB), and at 3.6 V 2.7 to 3.4 mV above it, so the intercept moves about 0.5 dB/V
 (10 to 11 mV/V at VOUT), evenly over the range.
 
-Against temperature, from the intercept bench in the CI run above: the mean law error from -45 to -15 dBm at 3.3 V
+Against temperature, from the intercept bench in the CI run of commit 30fee1c (intercept_balance reads 0.032 dB in the run of 30d22fe): the mean law error from -45 to -15 dBm at 3.3 V
 against the 27 C line is -8.9 mV (-0.45 dB) at -40 C and +0.6 mV (+0.03 dB) at 125 C. The intercept current
 is 0.326 mV/K on Rsum; the bench fits 0.268 mV/K as the coefficient that would put both ends level, and its row
 (intercept_balance, half their difference) reads 0.24 dB. The coefficient sits above that fit because the hot end
@@ -232,7 +237,7 @@ layout/core.tcl draws the termination, REC0's input coupling, the five limiters 
 the kit's npn13G2 cell and its rsil, rppd and cmim PCells (layout/pcell.py), with each pair's units interdigitated
 between dummies and each rectifier's output unit in the middle of its eight. `make layout` builds
 build/layout/core.gds. signoff/core.toml runs DRC, LVS and extraction on it, with one row on the core alone
-(core_sum_rise, the rise of the summed rectifier current from -40 to -10 dBm): the CI run above gave SIGNOFF PASS,
+(core_sum_rise, the rise of the summed rectifier current from -40 to -10 dBm): the CI run of commit b23479f gave SIGNOFF PASS,
 with DRC, LVS and extraction passing, an area of 109,203 um2 (936 by 116.7 um), 3,238 fF of extracted wiring, and
 core_sum_rise at 604 uA at tt, 673 uA at slow_cold, 408 uA at slow_hot and 909 uA at fast_cold (limits 317 to 936
 uA), on Magic's netlist. The schematic of the same core reads 633, 705, 425 and 935 uA (`signoff sim
@@ -288,7 +293,11 @@ The changes to the decks were each checked on one run against the figures before
 The 20 ns levels cost the most. At 10 ns a tt level still moved 2.2 mV across its window, which the settling rows
 (law_settling, intercept_settling, model_settling) do not allow.
 
-The clean-clone run named above had its macro spec check done after 3,857 s on 8 cores; its fault check was still running when this was written, and its total CPU time is not recorded here. That is over the 200 CPU-minutes aimed for, which stands on the pending list (ci-time).
+The clean-clone run named above took 86 minutes (5,160 s) on 8 cores and 499.9 minutes of CPU (29,918 s user and
+68 s system, from `time` around `bash .ci/run`), with the macro's spec check done after 3,857 s and its faults after
+1,257 s more. That is over the 200 CPU-minutes aimed for, which stands on the pending list (ci-time). The ten
+mismatch samples, the law's two sweeps at each corner other than tt, the model benches and the fault that reruns the
+model bench are the largest parts.
 
 Running it
 ----------
