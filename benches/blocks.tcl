@@ -567,7 +567,7 @@ tran 10p $t 0 10p
     append deck "rusage all\n.endc\n.end\n"
     set text [spice $folder chain $deck]
     set found [measure::figures $text {early_v late_v}]
-    list {*}[law $text] [lmap a [dict get $found early_v] b [dict get $found late_v] {expr {abs($b - $a)}}]
+    list {*}[law $text] [measure::settling [dict get $found early_v] [dict get $found late_v]]
 }
 
 proc blocks::at_reference {} {

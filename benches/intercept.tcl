@@ -50,6 +50,6 @@ puts [format "change_mv_per_k = %.4f" $change]
 puts [format "coefficient_mv_per_k = %.4f" [expr {$present + $change}]]
 
 # change between the halves of each level's window
-foreach a $early b $late {
-    puts [format "settle_mv = %.3f" [expr {1000 * abs($b - $a)}]]
+foreach change [measure::settling $early $late] {
+    puts [format "settle_mv = %.3f" [expr {1000 * $change}]]
 }

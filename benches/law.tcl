@@ -51,7 +51,7 @@ foreach step [measure::steps $outs] {
 
 # change between the halves of each level's window, every sweep
 foreach {early late} $settling {
-    foreach a $early b $late {
-        puts [format "settle_mv = %.3f" [expr {1000 * abs($b - $a)}]]
+    foreach change [measure::settling $early $late] {
+        puts [format "settle_mv = %.3f" [expr {1000 * $change}]]
     }
 }

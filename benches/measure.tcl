@@ -116,6 +116,14 @@ proc measure::steps {outs} {
     return $result
 }
 
+# change between the two halves of each level's window, from the lists of their means
+proc measure::settling {early late} {
+    if {[llength $early] != [llength $late]} {
+        error "[llength $early] first halves and [llength $late] second halves"
+    }
+    lmap a $early b $late {expr {abs($b - $a)}}
+}
+
 # largest value and its index
 proc measure::worst {values} {
     if {[llength $values] == 0} {

@@ -250,4 +250,12 @@ test mean-empty "a window with no sample is an error" -body {
     measure::mean {0 1 2} {1 1 1} 5 6
 } -returnCodes error -match glob -result "no samples*"
 
+test settling-halves "changes between halves in either direction" -body {
+    lmap change [measure::settling {1.0 2.0 3.0} {1.5 1.75 3.0}] {format %.2f $change}
+} -result {0.50 0.25 0.00}
+
+test settling-unequal "halves of unequal count fail" -body {
+    measure::settling {1.0 2.0} {1.0}
+} -returnCodes error -match glob -result "*2 first halves and 1 second halves*"
+
 cleanupTests
