@@ -45,6 +45,9 @@ vinject inject 0 dc 0 ac 1
 vbreak drive vout dc 0 ac 0
 ibreak 0 vout dc 0 ac 0
 
+* output level, a current drawn from sumin as a rectifier's would be
+isumin sumin 0 dc 0
+
 .control
 save v(vz) v(fb) v(drive) v(vout) i(vbreak)
 op
@@ -57,25 +60,65 @@ meas ac ztat_phase_unity find ztat_phase at=ztat_unity
 let ztat_pm_deg = 180 + ztat_phase_unity
 echo ztat_pm_deg = $&ztat_pm_deg
 
-* follower by double injection, t = (tv ti - 1) / (tv + ti + 2)
+* follower by double injection, t = (tv ti - 1) / (tv + ti + 2), at three output levels across the law, each
+* set by a dc current drawn from sumin and found by a secant search from the idle point; every 0 db crossing is
+* judged, since the margin at idle says nothing of the levels in use
 alter vinject acmag=0
-alter vbreak acmag=1
-ac dec 40 1k 20g
-alter vbreak acmag=0
-alter ibreak acmag=1
-ac dec 40 1k 20g
-let tv = -ac2.v(drive) / ac2.v(vout)
-let ti = -ac3.i(vbreak) / (ac3.i(vbreak) + 1)
-let follower_loop = (tv * ti - 1) / (tv + ti + 2)
-let follower_db = db(follower_loop)
-let raw_phase = 180 / pi * cph(follower_loop)
-let follower_phase = raw_phase - 360 * floor((raw_phase[0] + 180) / 360)
-let f = ac2.frequency
-settype frequency f
-setscale f
-meas ac follower_unity when follower_db=0 fall=1
-meas ac follower_phase_unity find follower_phase at=follower_unity
-let follower_pm_deg = 180 + follower_phase_unity
-echo follower_pm_deg = $&follower_pm_deg
+let idle_vout = op1.v(vout)
+set idle = "$&idle_vout"
+foreach level 0.6 0.95 1.3
+  set drawn_before = 0
+  set vout_before = $idle
+  let next = ($level - $idle) / 1k
+  set drawn = "$&next"
+  repeat 6
+    alter isumin dc = $drawn
+    op
+    let vout_now = v(vout)
+    let next = $drawn
+    if abs(vout_now - $vout_before) > 1u
+      let next = $drawn + ($level - vout_now) * ($drawn - $drawn_before) / (vout_now - $vout_before)
+    end
+    set drawn_before = $drawn
+    set vout_before = "$&vout_now"
+    set drawn = "$&next"
+  end
+  alter isumin dc = $drawn_before
+  op
+  let level_error = 1000 * abs(v(vout) - $level)
+  echo follower_level_mv = $&level_error
+
+  alter vbreak acmag=1
+  ac dec 40 1k 20g
+  set voltage_plot = $curplot
+  alter vbreak acmag=0
+  alter ibreak acmag=1
+  ac dec 40 1k 20g
+  set current_plot = $curplot
+  alter ibreak acmag=0
+  let tv = -{$voltage_plot}.v(drive) / {$voltage_plot}.v(vout)
+  let ti = -i(vbreak) / (i(vbreak) + 1)
+  let follower_loop = (tv * ti - 1) / (tv + ti + 2)
+  let follower_db = db(follower_loop)
+  let raw_phase = 180 / pi * cph(follower_loop)
+  let follower_phase = raw_phase - 360 * floor((raw_phase[0] + 180) / 360)
+  let index = 1
+  let crossings = 0
+  while index < length(follower_db)
+    let before = follower_db[index - 1]
+    let after = follower_db[index]
+    if (before >= 0 & after < 0) | (before < 0 & after >= 0)
+      let share = before / (before - after)
+      let follower_pm_deg = 180 + follower_phase[index - 1] + share * (follower_phase[index] - follower_phase[index - 1])
+      echo follower_pm_deg = $&follower_pm_deg
+      let crossings = crossings + 1
+    end
+    let index = index + 1
+  end
+  if crossings = 0
+    echo follower loop at $level V has no 0 db crossing, read as no margin
+    echo follower_pm_deg = 0
+  end
+end
 .endc
 .end

@@ -134,6 +134,41 @@ Follower cascode drawn reversed
    The follower's cascode MC had its drain on the collector node and its source on VDD, with the bulk on the drain
    terminal. The symbol is now mirrored, so that source and bulk sit on the collector node.
 
+Follower ringing at the output levels in use
+   The loops bench read the follower at its idle point only, where VOUT sits at 0.23 V, and took the first 0 dB
+   crossing: 106.6 deg at 402 MHz at tt. With VOUT set at 0.6, 0.95 and 1.3 V by a DC current drawn from SUMIN and
+   every crossing read, the same follower gave 4.9 to 11.5 deg at 1.4 to 1.7 GHz at tt (`signoff sim
+   signoff/moult.toml loops --corner tt`, schematic). Its loop gain lay on a shelf within a few dB of 0 dB from
+   300 MHz to 1.6 GHz, because the zero of the 250 um rsil nulling resistor (1.75 kohm) on the 7 um Miller cmim sat
+   below the crossing. On an output-section deck with 100 uA of 1.4 GHz ripple drawn from SUMIN, the ringing
+   follower put 17.0 mV on VOUT at tt, against 5.4 mV with a 10 um cmim and 3.0 mV with a 12 um cmim on a 120 um
+   nulling resistor. A 10 um cmim on the 250 um resistor read 73 to 77 deg but kept the shelf, with under 2 dB of
+   gain margin at 1.6 GHz. The cmim is now 12 um square and the nulling resistor 120 um long (0.84 kohm), which
+   gives 61.9 to 75.5 deg at the three levels and four corners with the filter below, and the ripple bench reads
+   5.5 to 8.7 mV at tt and 12.7 to 17.5 mV at fast_cold (schematic).
+
+Sallen-Key overshoot with the slower follower
+   With the follower compensated, the output-section deck (275 to 690 uA drawn from SUMIN, 0.62 V at VOUT)
+   overshot 53 mV at slow_hot on the old filter (schematic), because the follower's lag inside the Sallen-Key raises its Q.
+   Less C1 and more C2 at about the same product lower Q at the same f0, and a shorter R2 raises f0 again (slow_hot):
+
+   ================= ========= ========= ============== =================
+   C1, C2, R2 length rise (ns) fall (ns) overshoot (mV) off at 10 ns (mV)
+   ================= ========= ========= ============== =================
+   22, 15.5, 11 um   2.61      2.71      53.2           3.5
+   19, 18, 7 um      2.80      2.96      15.3           2.8
+   18, 19, 5 um      2.85      3.03      7.0            2.3
+   17, 20, 5 um      3.15      3.34      2.1            1.8
+   17, 20, 11 um     4.05      4.23      0.7            0.8
+   ================= ========= ========= ============== =================
+
+   The filter now has C1 17 um and C2 20 um square and R2 5 um long. The ripple limits how far f0 can rise, since
+   the fast_cold ripple (17.5 mV) grows about as f0 squared. In the chain at slow_hot the step rises in 3.19 ns and
+   falls in 3.74 ns on the extracted core, and the fall at tt takes 2.41 ns, so the stretch response rows that the
+   ringing follower met at tt and slow_cold are missed. The fold mirror adds 0.17 ns to the rise and 0.25 ns to the
+   fall at tt (output-section deck, current drawn from SUMIN against current put into SUM), because its pole
+   slows at the lower current of the -40 dBm level.
+
 Whole chain
 -----------
 

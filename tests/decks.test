@@ -84,14 +84,67 @@ test s11-known "75 ohm with the 100 fF pad, worst at 2.7 GHz" -body {
     set result
 } -result ok
 
-test loops-known "two-pole loops of 65 and 35 degrees, each under its own name" -body {
+test loops-known "two-pole loops of 65 and 35 degrees, each under its own name, the follower at three levels" -body {
     set folder [run_known benches/loops.sp known_loops.cir]
-    set result [list \
-        [near [figure $folder ztat_pm_deg] [margin 1000.0 1e5 2e8] 0.5] \
-        [near [figure $folder follower_pm_deg] [margin [expr {1000.0 * 1000 / 1050}] 1e6 4e8] 0.5]]
+    set result [list [near [figure $folder ztat_pm_deg] [margin 1000.0 1e5 2e8] 0.5]]
+    foreach value [figure $folder follower_pm_deg] {
+        lappend result [near $value [margin [expr {1000.0 * 1000 / 1050}] 1e6 4e8] 0.5]
+    }
+    foreach value [figure $folder follower_level_mv] {
+        lappend result [expr {$value < 0.01}]
+    }
     file delete -force $folder
     set result
-} -result {ok ok}
+} -result {ok ok ok ok 1 1 1}
+
+# the loop of known_loops_peaked.cir, its phase as a sum of angles, so that no unwrapping is needed
+proc peaked {f} {
+    set z 2e8
+    set gain [expr {100.0 * 1000 / 1050 * (1 + pow($f / $z, 2)) / hypot(1, $f / 1e6) / (1 + pow($f / (10 * $z), 2)) \
+        / hypot(1, $f / 8e9)}]
+    set phase [expr {180 / acos(-1) * (2 * atan($f / $z) - atan($f / 1e6) - 2 * atan($f / (10 * $z)) - atan($f / 8e9))}]
+    list $gain $phase
+}
+
+# margins at every 0 db crossing of the peaked loop, by a fine scan and bisection
+proc peaked_margins {} {
+    set margins {}
+    set step [expr {pow(10, 1 / 2000.0)}]
+    set f 1e3
+    set above [expr {[lindex [peaked $f] 0] > 1}]
+    while {$f < 20e9} {
+        set next [expr {$f * $step}]
+        set now [expr {[lindex [peaked $next] 0] > 1}]
+        if {$now != $above} {
+            set low $f
+            set high $next
+            for {set i 0} {$i < 60} {incr i} {
+                set middle [expr {sqrt($low * $high)}]
+                if {([lindex [peaked $middle] 0] > 1) == $above} {
+                    set low $middle
+                } else {
+                    set high $middle
+                }
+            }
+            lappend margins [expr {180 + [lindex [peaked $low] 1]}]
+            set above $now
+        }
+        set f $next
+    }
+    return $margins
+}
+
+test loops-every-crossing "a follower loop that crosses 0 db three times, the last with the least margin, gives a margin at each crossing" -body {
+    set folder [run_known benches/loops.sp known_loops_peaked.cir]
+    set expected [peaked_margins]
+    set values [figure $folder follower_pm_deg]
+    set result [list [llength $expected] [llength $values]]
+    foreach value $values want [concat $expected $expected $expected] {
+        lappend result [near $value $want 0.5]
+    }
+    file delete -force $folder
+    set result
+} -result {3 9 ok ok ok ok ok ok ok ok ok}
 
 # the settling window runs to the middle of the next input edge, where an rc with no delay has begun to move
 # by about 0.3 mV, so the settled figure is held below 0.02 dB rather than at the rc's own 0.001 dB

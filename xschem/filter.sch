@@ -4,10 +4,12 @@ K {}
 V {}
 S {}
 E {}
-T {1.5 kohm} 140 35 0 0 0.2 0.2 {}
-T {0.36 pF plus the follower input} 280 140 0 0 0.2 0.2 {}
-T {0.73 pF plus 0.3 pF on SUM} -230 -100 0 0 0.2 0.2 {}
-T {sallen-key with rsum as its first resistor, f0 200 MHz and q 0.6 at tt} -200 -280 0 0 0.2 0.2 {}
+T {0.69 kohm} 140 35 0 0 0.2 0.2 {}
+T {0.60 pF plus the follower input} 280 140 0 0 0.2 0.2 {}
+T {0.44 pF plus 0.3 pF on SUM} -230 -100 0 0 0.2 0.2 {}
+T {sallen-key with rsum as its first resistor. c1 small
+against c2, so that the follower's lag at slow_hot
+leaves the step without overshoot} -200 -280 0 0 0.2 0.2 {}
 N -200 0 120 0 {lab=SUM}
 N 120 0 120 20 {lab=SUM}
 N 120 80 120 100 {lab=FIN}
@@ -22,6 +24,6 @@ C {ipin.sym} -200 0 0 0 {name=p1 lab=SUM}
 C {opin.sym} 400 100 0 0 {name=p2 lab=FIN}
 C {iopin.sym} 400 -200 0 0 {name=p3 lab=VOUT}
 C {iopin.sym} 400 260 0 0 {name=p4 lab=VSS}
-C {sg13g2_pr/rppd.sym} 120 50 0 1 {name=R2 model=rppd spiceprefix=X w=2u l=11u b=0 m=1 body=VSS}
-C {sg13g2_pr/cap_cmim.sym} 260 160 0 1 {name=C2 model=cap_cmim spiceprefix=X w=15.5u l=15.5u m=1}
-C {sg13g2_pr/cap_cmim.sym} 0 -90 2 0 {name=C1 model=cap_cmim spiceprefix=X w=22u l=22u m=1}
+C {sg13g2_pr/rppd.sym} 120 50 0 1 {name=R2 model=rppd spiceprefix=X w=2u l=5u b=0 m=1 body=VSS}
+C {sg13g2_pr/cap_cmim.sym} 260 160 0 1 {name=C2 model=cap_cmim spiceprefix=X w=20u l=20u m=1}
+C {sg13g2_pr/cap_cmim.sym} 0 -90 2 0 {name=C1 model=cap_cmim spiceprefix=X w=17u l=17u m=1}

@@ -82,10 +82,13 @@ N 600 -220 600 -30 {lab=stage1}
 N 690 -220 1060 -220 {lab=stage1}
 N 690 -220 690 40 {lab=stage1}
 N 690 40 1130 40 {lab=stage1}
-C {sg13g2_pr/rsil.sym} 1060 -190 0 0 {name=RZ model=rsil spiceprefix=X w=1u l=250u b=0 m=1 body=VSS}
-C {sg13g2_pr/cap_cmim.sym} 1060 -100 0 0 {name=CC model=cap_cmim spiceprefix=X w=7u l=7u m=1}
-T {nulling resistor} 930 -200 0 0 0.2 0.2 {}
-T {miller cap} 1080 -30 0 0 0.2 0.2 {}
+C {sg13g2_pr/rsil.sym} 1060 -190 0 0 {name=RZ model=rsil spiceprefix=X w=1u l=120u b=0 m=1 body=VSS}
+C {sg13g2_pr/cap_cmim.sym} 1060 -100 0 0 {name=CC model=cap_cmim spiceprefix=X w=12u l=12u m=1}
+T {nulling resistor, 0.84 kohm,
+its zero above the crossing, so
+no shelf of gain near 0 db} 880 -260 0 0 0.2 0.2 {}
+T {miller cap, 0.22 pF, for 60 deg
+at fast_cold and every level} 1080 -30 0 0 0.2 0.2 {}
 N 1060 -160 1060 -145 {lab=comp}
 C {lab_wire.sym} 1060 -145 0 0 {name=l13 lab=comp}
 N 1060 -145 1060 -130 {lab=comp}

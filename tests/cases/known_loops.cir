@@ -11,8 +11,11 @@ cbreak fb inject 1k
 vinject inject 0 dc 0 ac 1
 
 * follower loop, 1000 / ((1 + s/p1) (1 + s/p2)) from vout to an output of 50 ohm into 1 kohm, p1 at 1 MHz and
-* p2 at 400 MHz
-gf1 fa 0 vout 0 1m
+* p2 at 400 MHz, following a dc level of 1 kohm times the current drawn from sumin
+isumin sumin 0 dc 0
+rsumin 0 sumin 1k
+eref ref 0 0 sumin 1
+gf1 fa 0 vout ref 1m
 rf1 fa 0 1meg
 cf1 fa 0 159.15f
 gf2 0 fb2 fa 0 1m
