@@ -123,8 +123,21 @@ N 900 -40 1060 -40 {lab=base}
 N 700 -40 700 60 {lab=base}
 N 700 120 700 200 {lab=VSS}
 N 820 -170 820 -40 {lab=base}
-N 820 -230 820 -270 {lab=VB}
-C {lab_pin.sym} 820 -270 2 0 {name=l15 lab=VB}
+N 820 -230 820 -270 {lab=VDD}
+C {lab_pin.sym} 820 -270 2 0 {name=l15 lab=VDD}
+C {sg13g2_pr/sg13_hv_nmos.sym} 920 -200 0 0 {name=MF2 l=0.45u w=4u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/rsil.sym} 940 -100 0 0 {name=RA2 model=rsil spiceprefix=X w=0.5u l=987u b=0 m=1 body=VSS}
+N 760 -300 900 -300 {lab=x1}
+N 900 -300 900 -200 {lab=x1}
+N 940 -230 940 -270 {lab=VB}
+C {lab_pin.sym} 940 -270 0 0 {name=l94 lab=VB}
+N 940 -170 940 -150 {lab=replica}
+C {lab_wire.sym} 940 -150 0 0 {name=l96 lab=replica}
+N 940 -150 940 -130 {lab=replica}
+N 940 -70 980 -70 {lab=VSS}
+C {lab_pin.sym} 980 -70 2 0 {name=l95 lab=VSS}
+N 940 -200 945 -200 {lab=VSS}
+N 945 -200 945 -205 {lab=VSS}
 N 1100 -10 1100 25 {lab=rptop}
 C {lab_wire.sym} 1100 25 0 1 {name=l16 lab=rptop}
 N 1100 25 1100 60 {lab=rptop}
@@ -135,7 +148,8 @@ N 605 -205 690 -205 {lab=VSS}
 C {lab_pin.sym} 690 -205 2 0 {name=l17 lab=VSS}
 N 820 -200 825 -200 {lab=VSS}
 N 825 -200 825 -205 {lab=VSS}
-N 825 -205 960 -205 {lab=VSS}
+N 825 -205 945 -205 {lab=VSS}
+N 945 -205 960 -205 {lab=VSS}
 N 960 -205 1095 -205 {lab=VSS}
 N 1095 -205 1095 -200 {lab=VSS}
 N 1095 -200 1100 -200 {lab=VSS}
@@ -350,8 +364,13 @@ the ln8 side} 1110 -358 0 0 0.2 0.2 {}
 T {four times mc2,
 holds vce1 near vbe} 610 -158 0 0 0.2 0.2 {}
 T {holds vce2 near vbe} 970 -158 0 0 0.2 0.2 {}
-T {base driver, its drain
-current also sets vb} 830 -158 0 0 0.2 0.2 {}
+T {base driver} 830 -140 0 0 0.2 0.2 {}
+T {copy of mf and ra for
+the ctat part of the
+vb drop, so a low vb
+cannot starve the core} 955 -292 0 0 0.2 0.2 {}
+T {1.3 % short, for the
+core's base currents} 960 -118 0 0 0.2 0.2 {}
 T {eight units on the small side,
 each with 10 % area mismatch; 16
 and 128 lose the fast_cold op point
