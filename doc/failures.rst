@@ -122,6 +122,52 @@ Creep after the steps at the cold corners
    so it was taken out. The PTAT intercept cascode (MPIC) also has its drain on SUM and was not checked.
    Not mended.
 
+Creep after the steps traced to the rectifier self-heating
+   A step run at fast_cold with zero-volt sources in the summing paths found the core's rectifier current at SUMIN
+   about 4 uA above its final value 9 ns after the fall to -40 dBm, relaxing over about 20 ns, while the replica
+   and intercept currents stayed steady. With the self-heating of the rectifier npn13G2s turned down (selft =
+   0.001) the excess was gone, and with it off in the limiters nothing changed. At -10 dBm the single-unit device
+   of each rectifier pair carries the whole tail for half of every cycle, and it stays warm after the fall. The
+   kicks that VOUT gives NC (10 mV, through the 60 follower sink cascodes, lowering the limiter tails 0.12 % at
+   11 ns) and the fold cascode bias (45 mV, through MS4) pull the other way and hide part of it. step_settle at
+   fast_cold read 0.008 and 0.130 dB as drawn, 0.083 and 0.118 dB with the rectifier self-heating off, 0.007 and
+   0.171 dB with NC held by 1 uF and 0.051 and 0.147 dB with the fold cascode bias held by 1 uF (scratch step
+   runs on the extracted core, with the follower and filter of commit 0dd40f3).
+
+Own gate lines for the output cascodes
+   The follower's sink cascodes were given their own gate line (a 100 uA copy of the NC diode with a 20 um cmim)
+   and MS4 its own copy of the fold cascode branch without a cmim. NC then moved 0.8 mV at a step and the fold
+   cascode bias 14 mV, and step_settle read 0.021 and 0.180 dB at fast_cold, 0.009 and 0.045 dB at slow_cold and
+   0.028 and 0.040 dB at tt with the follower and filter of commit 0dd40f3, because the thermal creep was no longer
+   hidden. With the compensated follower and the new filter the same change read 0.114 and 0.158 dB at slow_hot,
+   and the step bench lost its operating point at fast_cold in gmin stepping, source stepping and the ramped
+   transient operating point. Moving MS3 onto the new line as well had lost the fast_cold operating point too. The
+   lines stay shared, because the change moves the worst corner from slow_hot to fast_cold without lowering the
+   worst figure. A scratch run with every rectifier npn13G2 doubled, which halves the power of each device, read
+   0.016 and 0.091 dB at fast_cold with the separate lines, and moved the -10 dBm level by about +11 mV. That is
+   a change to the drawn core.
+
+Tail after the step at slow_hot not from REC0's coupling or self-heating
+   After the compensated follower and the new filter, step_settle at slow_hot read 0.166 and 0.180 dB on the
+   extracted core, from a tail that peaks 4 mV above the final value 8 to 9 ns after the rise and decays with a
+   time constant of about 6 ns. REC0's bias resistors at 5 um instead of 20 um (1.5 ns against 6 ns with its
+   coupling) read 0.153 and 0.162 dB on the schematic core, every npn13G2 without self-heating 0.173 and
+   0.208 dB, and the rectifiers alone without it 0.172 and 0.206 dB, so neither is the cause. The run of the
+   schematic core as drawn was stopped after 22 minutes of CPU without a result. A run that saved the bias lines
+   found the fold cascode bias 22 mV high after the rise and 20 mV low after the fall, recovering over about
+   8 ns, and NC 11 mV high, recovering over about 10 ns. Part of the tail is the filter's own damping: the output-section deck with current drawn from SUMIN
+   overshoots 2.1 mV at slow_hot and is 1.8 mV off 10 ns after the step.
+
+VCE bench's operating point at slow_hot
+   At slow_hot and 3.6 V the vce bench found no operating point: newton gave NaN from the npn13G2 self-heating on
+   its first steps, dynamic gmin stepping stalled near 2 uS, and source stepping and the ramped transient
+   operating point failed too. Bisected on op decks, the stall was the ptat's base driver: MF drained into the VB
+   line, and with the NB sink overdriven at 3.6 V and 125 C it pulled VB down to 0.59 V, which starved the core's
+   references. MF now drains to VDD, and a copy of it (MF2) with its own resistor (RA2) sinks the CTAT part of the
+   VB drop that MF's drain carried before. The op found the point in 9 of 10 perturbed starts against 1 of 9 before,
+   and the vce bench reads 1.184, 1.249, 1.134 and 1.260 V at tt, slow_cold, slow_hot and fast_cold (schematic
+   cells with the extracted core, signoff sim runs of the bench at each corner).
+
 Replica sinks in triode at idle
    SUM idles at 0.20 to 0.27 V, which left the cascodes of the four replica sinks at 0.06 to 0.08 V against a
    saturation voltage of 0.17 to 0.23 V, and the sinks 4.6 % under their reference at tt. A cascoded NMOS sink does
