@@ -14,12 +14,17 @@ brf src 0 v = 0.632456 * pow(10, v(pin) / 20) * sin(6.2831853 * 1.95e9 * time)
 rsrc src rfac 50
 cac rfac rfin 100p
 
+.option klu
+
 .control
 save v(vout) v(pin)
 let step_up = lead
 let step_down = lead + hold
 let stop = lead + 2 * hold
-tran 10p $&stop 0 10p
+* trapezoidal steps of at most 15 ps, because gear at 10 ps damps the carrier and reads VOUT low; the waveform
+* is still written on a 10 ps grid
+option method=trap
+tran 10p $&stop 0 15p
 
 * final values
 let t = step_up - 5n
