@@ -15,6 +15,8 @@ cac rfac rfin 100p
 
 btemp tsense 0 v = temper
 
+.option klu
+
 .control
 save v(vout) v(tsense) @n.xdut.xptat.xmpic.nsg13_hv_pmos[ids] @n.xdut.xsum.xrs.nr1[r_dc]
 let stop = lead + 4 * hold
