@@ -21,6 +21,8 @@ brf src 0 v = 0.632456 * pow(10, v(pin) / 20) * sin(6.2831853 * {frf} * time)
 rsrc src rfac 50
 cac rfac rfin 100p
 
+.option klu
+
 .control
 save v(vout)
 let stop = lead + 15 * hold
