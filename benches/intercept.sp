@@ -20,9 +20,11 @@ btemp tsense 0 v = temper
 .control
 save v(vout) v(tsense) @n.xdut.xptat.xmpic.nsg13_hv_pmos[ids] @n.xdut.xsum.xrs.nr1[r_dc]
 let stop = lead + 4 * hold
+* trapezoidal steps of at most 15 ps, as in the law sweeps
+option method=trap
 foreach degrees 27 -40 125
   option temp=$degrees
-  tran 10p $&stop 0 10p
+  tran 15p $&stop 0 15p
   let celsius = v(tsense)[0]
   echo temp_c = $&celsius
 

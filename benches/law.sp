@@ -9,13 +9,18 @@ vdd vdd 0 {vdd}
 
 btemp tsense 0 v = temper
 
+* klu factors the cold corners' matrix several times faster than sparse does
+.option klu
+
 * each level is read over its last eight input periods, and each half of that window is printed too, so that
 * the script can tell a level that is still moving
 .control
 save v(vout) v(tsense) v(vdd)
 let stop = lead + 8 * hold
 let half = 4 / frf
-tran 10p $&stop 0 10p
+* trapezoidal steps of at most 15 ps, because gear at 10 ps damps the carrier and reads every level 1 to 3 mV low
+option method=trap
+tran 15p $&stop 0 15p
 let celsius = v(tsense)[0]
 let supply = v(vdd)[0]
 echo temp_c = $&celsius
@@ -36,11 +41,14 @@ foreach p -45 -40 -35 -30 -25 -20 -15 -10
   let k = k + 1
 end
 
-* reference sweep at 27 C and 3.3 V, skipped where the corner is that already
+* reference sweep at 27 C and 3.3 V, skipped where the corner is that already. The supply is set as a parameter
+* of a fresh circuit, because under klu the slow process found no operating point after alter vdd
 if at_reference eq 0
+  alterparam vdd=3.3
+  reset
   option temp=27
-  alter vdd dc=3.3
-  tran 10p $&stop 0 10p
+  option method=trap
+  tran 15p $&stop 0 15p
   let celsius = v(tsense)[0]
   let supply = v(vdd)[0]
   echo ref_temp_c = $&celsius
