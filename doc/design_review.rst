@@ -188,3 +188,74 @@ the runs of this repair by bench and corner, on the extracted core unless it say
      - Their cascodes take the current from the fold output, where they have 1.7 to 2.6 V, and the sinks sit at
        0.33 to 0.50 V against saturation voltages of 0.21 to 0.24 V.
      - law at -45 dBm; the sinks read +0.2 to +0.4 % against their reference at the four corners (operating points).
+
+Review of the repairs
+---------------------
+
+The repairs as landed at commit 0dd40f3 were run again from a clean clone, and one reader ran short decks of the
+output section and the sweeps. R24 to R28 are its findings. The status column gives the runs of this repair on the
+extracted core unless it says otherwise; the loops and vce benches run their cells on the schematic.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 12 26 26
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix or reason for none
+     - Covered by, and status
+   * - R24
+     - The follower sat at the edge of oscillation wherever VOUT is in use (2.6 deg at 0.65 V and 5.3 deg at
+       1.24 V at tt), and multiplied the 1.4 GHz ripple of a 0.7 GHz input from SUM to VOUT by 2.5 to 2.7.
+     - blocks ripple
+     - The follower's Miller cmim at 12 um with a 120 um rsil zero resistor. The Sallen-Key's Q lowered for the
+       slower follower at slow_hot: less C1 (17 um), more C2 (20 um) and a shorter R2 (5 um) to keep f0
+       (doc/failures.rst, Follower ringing at the output levels in use; Sallen-Key overshoot with the slower
+       follower).
+     - loops at every corner, 61.9 to 75.5 deg at the three levels (fast_cold lowest); ripple 5.5 to 8.8 mV at tt,
+       6.3 to 8.9 mV at slow_cold, 2.1 to 4.5 mV at slow_hot and 12.7 to 17.5 mV at fast_cold (ripple met, off
+       the pending list). The stretch row response_fall_fast is now missed at tt and slow_cold (2.41 ns against
+       2.2 ns), since the fast_cold ripple bounds f0.
+   * - R25
+     - The follower's margin was read at idle only (0.23 V), with the first 0 dB crossing, so a follower that rings
+       at the levels in use passed.
+     - hides a fault
+     - The loops deck draws a DC current from SUMIN, found by a secant search, to set VOUT at 0.6, 0.95 and 1.3 V,
+       and prints the margin at every 0 dB crossing of each; the project row follower_level bounds the distance
+       from each level (5 mV).
+     - follower_stability on the follower of commit 0dd40f3: 4.9 to 11.5 deg at tt (scratch signoff sim run), so
+       it fails; tests/decks.test runs the deck on a circuit of known margin at three levels and on one with three
+       crossings.
+   * - R26
+     - The vce deck found no operating point at slow_hot and 3.6 V.
+     - blocks vce
+     - Bisected on op decks to the ptat base driver: MF drained into the VB line and, with the NB sink overdriven,
+       pulled VB to 0.59 V. MF now drains to VDD, and a copy (MF2, RA2) sinks the CTAT part of the VB drop
+       (doc/failures.rst, VCE bench's operating point at slow_hot).
+     - vce at every corner: 1.184, 1.249, 1.134 and 1.260 V at tt, slow_cold, slow_hot and fast_cold (vce met, off
+       the pending list).
+   * - R27
+     - The creep after a step was put down to the bias lines shared by the cascodes whose drains swing with the
+       output and those that set currents.
+     - blocks step_settle
+     - Step runs at fast_cold that saved the bias lines and split the summing currents traced the creep to the
+       self-heating of the single-unit rectifier output devices; the kicks of NC and of the fold cascode bias
+       cancel part of it. Own gate lines for the follower sink cascodes and MS4 were drawn and tried: 0.114 and
+       0.158 dB at slow_hot, but the fast_cold step lost its operating point, so they were not kept
+       (doc/failures.rst, Creep after the steps traced to the rectifier self-heating; Own gate lines for the
+       output cascodes). Doubling the rectifier devices (0.016 and 0.091 dB at fast_cold in a scratch run) is a
+       change to the drawn core.
+     - step at every corner: met at tt, slow_cold and fast_cold, 0.166 and 0.180 dB at slow_hot (step_settle on
+       the pending list with its three attempts).
+   * - R28
+     - One law sweep cost about 505 s of CPU, and the law's 17 sweeps more than CI's whole budget; the 10 ps gear
+       steps read every level 0.9 to 3.0 mV low.
+     - blocks landing on two cores
+     - The law, intercept and step decks integrate trapezoidally at a 15 ps ceiling and the law, intercept,
+       step, ripple and vce decks factor under klu. The law's reference sweep sets the supply as a parameter of a
+       fresh circuit, since under klu the slow process lost its operating point after alter vdd. The 20 ns hold
+       stays, since the creep of R27 is not repaired.
+     - on the tt sweep against 5 ps gear steps: levels within 0.2 to 0.5 mV (gear at 10 ps: 0.9 to 3.0 mV), slope
+       20.114 against 20.126 mV/dB, 354 s of CPU against 706 s (signoff sim runs of commit 0dd40f3's circuit).
+       CPU of the clean-clone run in the README; ci-time on the pending list.
