@@ -111,8 +111,9 @@ Review of the landed design
 ---------------------------
 
 The design as landed at commit ab712bd was read again, with operating points, step, sweep and model decks of the
-readers' own. R11 to R17 are the findings on the circuits, the benches and the cost of CI. The status column gives
-the runs of this repair by bench and corner, on the extracted core unless it says otherwise.
+readers' own. R11 to R17 are the findings on the circuits, the benches and the cost of CI, R18 to R21 those on the
+model and the trim, and R23 the one on the datasheet; R22, on the core's drawing, comes with its redraw. The status
+column gives the runs of each repair by bench and corner, on the extracted core unless it says otherwise.
 
 .. list-table::
    :header-rows: 1
@@ -188,6 +189,36 @@ the runs of this repair by bench and corner, on the extracted core unless it say
      - Their cascodes take the current from the fold output, where they have 1.7 to 2.6 V, and the sinks sit at
        0.33 to 0.50 V against saturation voltages of 0.21 to 0.24 V.
      - law at -45 dBm; the sinks read +0.2 to +0.4 % against their reference at the four corners (operating points).
+   * - R18
+     - The stage trim looks for knees that this law does not show, so it held every stage code at 8, even with
+       +0.8 and -0.8 dB planted on two stages of the model.
+     - blocks the trim's purpose
+     - Not repaired yet: a trim from measured sensitivities is the fix taken up.
+     - open: trim-stage-codes on the pending list; the trim sets SLOPE_CODE alone.
+   * - R19
+     - The model read about 0.3 dB high at tt, because blocks::fundamental divides by the whole window but
+       integrates only between the samples inside it, and the two idle currents left on Rsum are not scaled with
+       the slope code. blocks.tcl has no test, and the model's case file has rsource equal to rterm.
+     - eats margin
+     - Not repaired yet.
+     - open: model_agreement is met at tt (within 0.5 dB) but carries both errors.
+   * - R20
+     - The model is compared with the transistors at tt alone, yet judged at every corner, and its block runs cost
+       as much as a chain sweep.
+     - hides a fault
+     - Not repaired yet.
+     - open: ci-time on the pending list; no agreement figure at slow_hot or fast_cold.
+   * - R21
+     - The model fault changed only the hand-written chain, not the model's own output section, and cost a whole
+       model bench.
+     - weak fault
+     - Not repaired yet.
+     - open: the fault replica_on_sum is caught by the chain's figures, not by the model's.
+   * - R23
+     - The datasheet mixed figures of three runs and did not mark their source or status.
+     - misleads the user
+     - Not repaired yet.
+     - open.
 
 Review of the repairs
 ---------------------
