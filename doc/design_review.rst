@@ -244,9 +244,9 @@ extracted core unless it says otherwise; the loops and vce benches run their cel
        slower follower at slow_hot: less C1 (17 um), more C2 (20 um) and a shorter R2 (5 um) to keep f0
        (doc/failures.rst, Follower ringing at the output levels in use; Sallen-Key overshoot with the slower
        follower).
-     - loops at every corner, 61.9 to 75.5 deg at the three levels (fast_cold lowest); ripple 5.5 to 8.8 mV at tt,
-       6.3 to 8.9 mV at slow_cold, 2.1 to 4.5 mV at slow_hot and 12.7 to 17.5 mV at fast_cold (ripple met, off
-       the pending list). The stretch row response_fall_fast is now missed at tt and slow_cold (2.41 ns against
+     - in the clean-clone CI run of commit 188bf45: follower_stability 61.9 to 75.5 deg at the three levels of
+       every corner (fast_cold lowest); ripple 5.5 to 8.8 mV at tt, 6.3 to 8.9 mV at slow_cold, 2.1 to 4.5 mV at
+       slow_hot and 12.7 to 17.5 mV at fast_cold (ripple met, off the pending list). The stretch row response_fall_fast is now missed at tt and slow_cold (2.41 ns against
        2.2 ns), since the fast_cold ripple bounds f0.
    * - R25
      - The follower's margin was read at idle only (0.23 V), with the first 0 dB crossing, so a follower that rings
@@ -264,8 +264,8 @@ extracted core unless it says otherwise; the loops and vce benches run their cel
      - Bisected on op decks to the ptat base driver: MF drained into the VB line and, with the NB sink overdriven,
        pulled VB to 0.59 V. MF now drains to VDD, and a copy (MF2, RA2) sinks the CTAT part of the VB drop
        (doc/failures.rst, VCE bench's operating point at slow_hot).
-     - vce at every corner: 1.184, 1.249, 1.134 and 1.260 V at tt, slow_cold, slow_hot and fast_cold (vce met, off
-       the pending list).
+     - vce in the clean-clone CI run of commit 188bf45: 1.184, 1.249, 1.134 and 1.232 V at tt, slow_cold, slow_hot
+       and fast_cold (vce met, off the pending list).
    * - R27
      - The creep after a step was put down to the bias lines shared by the cascodes whose drains swing with the
        output and those that set currents.
@@ -277,8 +277,8 @@ extracted core unless it says otherwise; the loops and vce benches run their cel
        (doc/failures.rst, Creep after the steps traced to the rectifier self-heating; Own gate lines for the
        output cascodes). Doubling the rectifier devices (0.016 and 0.091 dB at fast_cold in a scratch run) is a
        change to the drawn core.
-     - step at every corner: met at tt, slow_cold and fast_cold, 0.166 and 0.180 dB at slow_hot (step_settle on
-       the pending list with its three attempts).
+     - step_settle in the clean-clone CI run of commit 188bf45: met at tt, slow_cold and fast_cold (0.092 dB at
+       most), 0.166 and 0.180 dB at slow_hot (on the pending list with its three attempts).
    * - R28
      - One law sweep cost about 505 s of CPU, and the law's 17 sweeps more than CI's whole budget; the 10 ps gear
        steps read every level 0.9 to 3.0 mV low.
@@ -289,4 +289,5 @@ extracted core unless it says otherwise; the loops and vce benches run their cel
        stays, since the creep of R27 is not repaired.
      - on the tt sweep against 5 ps gear steps: levels within 0.2 to 0.5 mV (gear at 10 ps: 0.9 to 3.0 mV), slope
        20.114 against 20.126 mV/dB, 354 s of CPU against 706 s (signoff sim runs of commit 0dd40f3's circuit).
-       CPU of the clean-clone run in the README; ci-time on the pending list.
+       The clean-clone CI run of commit 188bf45 took 344.0 CPU-minutes against 499.9 for commit 30d22fe, with
+       every row as before (README, CPU time); ci-time on the pending list.

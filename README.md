@@ -40,41 +40,50 @@ every leaf on its schematic at 3.6 V.
 
 | Row | Limit | Unit | tt | slow_cold | slow_hot | fast_cold |
 |---|---|---|---|---|---|---|
-| conformance | >= -1.5, <= 1.5 | dB | -0.326 to 0.204 | -0.695 to 0.042 | -1.203 to -0.653 | -0.791 to 0.05 |
-| slope | >= 19.0, <= 21.0 | mV/dB | 20.07 | 20.34 | 20.03 | 20.62 |
-| slope_mismatch | >= 19.0, <= 21.0 | mV/dB | 19.32 to 20.3 |  |  |  |
-| function_tt | >= 50, <= 150 | mV | 93.01 to 103.6 |  |  |  |
-| function | >= 50, <= 150 | mV | 93.01 to 103.6 | 95.53 to 104.5 | 92.31 to 103.9 | 96.21 to 105.7 |
-| response_rise | <= 4.0 | ns | 1.786 | 1.874 | 2.511 | 1.209 |
-| response_fall | <= 4.0 | ns | 1.958 | 2 | 2.988 | 1.427 |
-| response_rise_fast (stretch) | <= 2.2 | ns | 1.786 | 1.874 | 2.511 | 1.209 |
-| response_fall_fast (stretch) | <= 2.2 | ns | 1.958 | 2 | 2.988 | 1.427 |
-| ripple | <= 20 | mV | 25.89 to 31.56 | 30.87 to 36.52 | 4.259 to 14.23 | 22.02 to 27.62 |
+| conformance | >= -1.5, <= 1.5 | dB | -0.33 to 0.207 | -0.701 to 0.068 | -1.241 to -0.671 | -0.788 to 0.076 |
+| slope | >= 19.0, <= 21.0 | mV/dB | 20.11 | 20.39 | 20.04 | 20.71 |
+| slope_mismatch | >= 19.0, <= 21.0 | mV/dB | 19.42 to 20.21 |  |  |  |
+| function_tt | >= 50, <= 150 | mV | 93.16 to 103.8 |  |  |  |
+| function | >= 50, <= 150 | mV | 93.16 to 103.8 | 95.73 to 104.9 | 92.34 to 104 | 96.58 to 106 |
+| response_rise | <= 4.0 | ns | 2.11 | 2.18 | 3.187 | 1.432 |
+| response_fall | <= 4.0 | ns | 2.405 | 2.407 | 3.738 | 1.743 |
+| response_rise_fast (stretch) | <= 2.2 | ns | 2.11 | 2.18 | 3.187 | 1.432 |
+| response_fall_fast (stretch) | <= 2.2 | ns | 2.405 | 2.407 | 3.738 | 1.743 |
+| ripple | <= 20 | mV | 5.517 to 8.806 | 6.283 to 8.949 | 2.126 to 4.53 | 12.68 to 17.51 |
 | s11 | <= -10 | dB | -18.38 | -17.45 | -12.94 | -13.16 |
-| vce | <= 1.5 | V | 1.185 | 1.249 | no value | 1.26 |
-| supply_current | <= 30 | mA | 16.16 to 18.65 |  |  |  |
+| vce | <= 1.5 | V | 1.184 | 1.249 | 1.134 | 1.232 |
+| supply_current | <= 30 | mA | 16.22 to 18.71 |  |  |  |
 | startup | >= 0.95, <= 1.05 |  | 1 | 1 | 1 | 1 |
-| follower_stability | >= 45 | deg | 106.6 | 82.09 | 135.7 | 82.68 |
+| follower_stability | >= 45 | deg | 68.37 to 71 | 69.19 to 70.67 | 72.93 to 75.47 | 61.89 to 64.19 |
 | ztat_stability | >= 45 | deg | 57.16 | 58.73 | 57.69 | 57.98 |
-| model_agreement | >= -0.5, <= 0.5 | dB | 0.0758 to 0.3251 |  |  |  |
-| conformance_45db (stretch) | >= -1.0, <= 1.0 | dB | -0.2293 to 0.2806 | -0.7153 to -0.045 | -3.977 to -0.8132 | -0.8942 to 0.1573 |
-| intercept_balance | >= -0.25, <= 0.25 | dB | 0.032 |  |  |  |
-| intercept_settling | <= 0.5 | mV | 0 to 0.272 |  |  |  |
+| model_agreement | >= -0.5, <= 0.5 | dB | -0.0713 to 0.1809 |  |  |  |
+| conformance_45db (stretch) | >= -1.0, <= 1.0 | dB | -0.2376 to 0.2507 | -0.5204 to 0.1282 | -4.039 to -1.165 | -0.8485 to 0.1774 |
+| intercept_balance | >= -0.25, <= 0.25 | dB | 0.019 |  |  |  |
+| intercept_settling | <= 0.5 | mV | 0.002 to 0.297 |  |  |  |
 | startup_slow | >= 0.95, <= 1.05 |  | 1 | 1 | 1 | 1 |
-| limiter_drift | >= -0.1, <= 0.1 | dB | 0 | -0.1046 | -0.08543 | -0.1569 |
-| law_settling | <= 0.5 | mV | 0.013 to 0.147 | 0 to 0.188 | 0 to 0.263 | 0.003 to 0.1 |
-| step_swing | >= 0.5, <= 0.7 | V | 0.5958 | 0.6046 | 0.594 | 0.6136 |
-| step_settle | <= 0.1 | dB | 0.051 to 0.079 | 0.031 to 0.048 | 0.118 to 0.2 | 0.008 to 0.13 |
-| model_settling | <= 0.5 | mV | 0.014 to 0.209 |  |  |  |
+| limiter_drift | >= -0.1, <= 0.1 | dB | 0 | -0.1046 | -0.08562 | -0.1569 |
+| law_settling | <= 0.5 | mV | 0 to 0.156 | 0 to 0.199 | 0 to 0.282 | 0.002 to 0.107 |
+| step_swing | >= 0.5, <= 0.7 | V | 0.597 | 0.606 | 0.594 | 0.6163 |
+| step_settle | <= 0.1 | dB | 0.034 to 0.071 | 0.043 to 0.06 | 0.166 to 0.18 | 0.01 to 0.092 |
+| model_settling | <= 0.5 | mV | 0 to 0.221 |  |  |  |
 | trim_codes | <= 0 |  | 0 |  | 0 | 0 |
 | startup_bias | >= 0.05, <= 0.16 | V | 0.09215 | 0.07084 | 0.1242 | 0.07081 |
+| follower_level | <= 5 | mV | 0.0002602 to 0.0005669 | 0.0003082 to 0.001328 | 0.0004127 to 0.0006995 | 8.666e-05 to 0.001743 |
 
-Run: `bash .ci/run` in a clean clone of commit 30d22fe on 2026-12-21, with an empty HOME. Its macro verdict was SIGNOFF FAIL, with 21 of 25 spec items passed and both planted faults caught, and the core's configuration gave SIGNOFF PASS. The locked
-rows ripple and vce and the project rows limiter_drift and step_settle were missed and stand on the pending list
-with their reasons. The ripple rose with the follower that was made faster for the slow_hot tail, and the vce deck
-(every leaf on its schematic) found no operating point at slow_hot. The ten mismatch samples of slope_mismatch read
-19.32 to 20.30 mV/dB around a nominal 20.07 mV/dB. Sample 5 of the law bench found its operating point only in
-the ramped transient operating point, which signoff notes.
+Run: `bash .ci/run` in a clean clone of commit 188bf45 on 2026-12-21, with an empty HOME. Its macro verdict was
+SIGNOFF OPEN, with 24 of 26 spec items passed and both planted faults caught, and the core's configuration gave
+SIGNOFF PASS. The project rows limiter_drift and step_settle were missed and stand on the pending list with their
+reasons. The ten mismatch samples of slope_mismatch read 19.42 to 20.21 mV/dB around a nominal 20.11 mV/dB.
+follower_stability reads the follower's margin at 0.6, 0.95 and 1.3 V at VOUT, at every 0 dB crossing, and
+follower_level bounds how far VOUT sits from each of those levels.
+
+Against the run of commit 30d22fe, ripple and vce are now met at every corner, and the stretch row
+response_fall_fast, met then at tt (1.958 ns) and slow_cold (2.0 ns), is missed there now (2.405 and 2.407 ns).
+The filter's lower Q, which the slow_hot step needs with the compensated follower, slows the fall; its f0 cannot
+rise, because the 0.7 GHz ripple at fast_cold (17.5 mV against the locked 20 mV) grows about as f0 squared, and the
+old fall times came with that ripple over its limit (doc/failures.rst, Sallen-Key overshoot with the slower
+follower). The sweeps integrate in trapezoidal steps of at most 15 ps, which read the levels 1 to 3 mV higher than
+the 10 ps gear steps of that run, closer to 5 ps steps, so slow_hot's conformance reads -1.241 dB against -1.203 dB.
 
 The rows limiter_drift (loaded limiter tile gain against 27 C, 0.1 dB budget a stage), startup_slow (10 ms supply
 ramp), startup_bias (settled core voltage of the startup bench's operating point, which a dead core cannot meet),
@@ -109,7 +118,7 @@ SLOPE_CODE alone, which scales the rectifier currents, so the rows that do not f
 | step_settle | 0.027 to 0.048 | 0.052 to 0.059 | 0.413 to 0.458 | |
 
 The law at the four corners from the CI run of commit 30fee1c (bench law, extracted core), drawn by `make plots`,
-which needs gnuplot (Debian's gnuplot-nox). The plots were not redrawn from the run of 30d22fe.
+which needs gnuplot (Debian's gnuplot-nox). The plots were not redrawn from the run of 188bf45.
 
 ![VOUT against input power](doc/transfer.png)
 
@@ -220,7 +229,7 @@ Both from the extracted core at tt with the trimmed codes. Against supply, from 
 the 3.3 V sweep (-0.15 to -0.18 dB), and at 3.6 V 2.7 to 3.4 mV above it, so the intercept moves about 0.5 dB/V
 (10 to 11 mV/V at VOUT), evenly over the range.
 
-Against temperature, from the intercept bench in the CI run of commit 30fee1c (intercept_balance reads 0.032 dB in the run of 30d22fe): the mean law error from -45 to -15 dBm at 3.3 V
+Against temperature, from the intercept bench in the CI run of commit 30fee1c (intercept_balance reads 0.019 dB in the run of 188bf45): the mean law error from -45 to -15 dBm at 3.3 V
 against the 27 C line is -8.9 mV (-0.45 dB) at -40 C and +0.6 mV (+0.03 dB) at 125 C. The intercept current
 is 0.326 mV/K on Rsum; the bench fits 0.268 mV/K as the coefficient that would put both ends level, and its row
 (intercept_balance, half their difference) reads 0.24 dB. The coefficient sits above that fit because the hot end
@@ -275,11 +284,14 @@ CPU time
 --------
 
 One transfer sweep of the whole macro (bench law at tt, eight levels held 20 ns after a 40 ns first level, 180 ns
-of transient at 1.95 GHz) takes about 790 s of CPU on the extracted core, against 466 s with 10 ns levels. The law
-bench runs one sweep at tt and two at the other corners, and the ten mismatch samples one each.
+of transient at 1.95 GHz) takes about 370 s of CPU on the extracted core in trapezoidal steps of at most 15 ps under
+klu, against about 710 s in the 10 ps gear steps used before. The law bench runs one sweep at tt and two at the
+other corners, and the ten mismatch samples one each.
 
-The changes to the decks were each checked on one run against the figures before them, on the sources of commit
-9477a88 before the circuit repairs (`signoff sim signoff/moult.toml BENCH --corner CORNER`, CPU from `time`):
+The changes to the decks were each checked on one run against the figures before them (`signoff sim
+signoff/moult.toml BENCH --corner CORNER`, CPU from `time`). The first six were run on the sources of commit 9477a88
+before the circuit repairs, the last five on those of commit 0dd40f3, against a run in 5 ps gear steps where the
+integration changed:
 
 | Change | Run | Before | After |
 |---|---|---|---|
@@ -289,15 +301,25 @@ The changes to the decks were each checked on one run against the figures before
 | limiter tile at 5 ps steps instead of 2 ps | limiter, fast_cold | -0.1568 dB (774 s for four corners in the same run) | -0.1566 dB, 85 s |
 | core's configuration on the finger-joined extraction | core, tt | 592.79 uA on Magic's netlist, 230 s | 592.57 uA, 123 s |
 | shorted dummy npn13G2 instances left out of the extraction | s11, tt | -18.38 dB | -18.379 dB |
+| law in trapezoidal steps of at most 15 ps under klu, not 10 ps gear | law, tt | 5 ps gear: 0.61326 to 1.31463 V, 20.126 mV/dB, 1,326 s; 10 ps gear: 0.9 to 3.0 mV low, 20.069 mV/dB, 706 s | 0.2 to 0.7 mV low, 20.114 mV/dB, window halves within 0.15 mV as before, 354 s |
+| the same | law, fast_cold | 10 ps gear: conformance -0.791 to 0.050 dB, 20.624 mV/dB, 2,634 s | -0.787 to 0.077 dB, 20.713 mV/dB, window halves within 0.11 mV, 977 s |
+| intercept in the same steps | intercept, tt | 10 ps gear: intercept_balance 0.032 dB, 2,136 s | 0.018 dB, halves within 0.28 mV, 861 s |
+| step in the same steps, written on a 10 ps grid | step, tt | 5 ps gear: rise 1.7848 ns, fall 1.9547 ns, swing 0.59737 V, 738 s; 10 ps gear: 315 s | 1.7855 ns, 1.9554 ns, 0.59705 V, 237 s |
+| ripple under klu, 20 ps gear as before | ripple, tt | 31.559 mV, 420 s | 31.559 mV, 232 s |
 
-The 20 ns levels cost the most. At 10 ns a tt level still moved 2.2 mV across its window, which the settling rows
-(law_settling, intercept_settling, model_settling) do not allow.
+Under klu the slow process found no operating point for the law's reference sweep after `alter vdd`, so that sweep
+now sets the supply as a parameter and resets the circuit. The vce run takes the same steps (1.1847 V at tt either
+way, 386 s against 192 s). The 20 ns levels stay, because the creep after a step (step_settle on the pending list)
+is not repaired; at 10 ns a tt level still moved 2.2 mV across its window, which the settling rows (law_settling,
+intercept_settling, model_settling) do not allow.
 
-The clean-clone run named above took 86 minutes (5,160 s) on 8 cores and 499.9 minutes of CPU (29,918 s user and
-68 s system, from `time` around `bash .ci/run`), with the macro's spec check done after 3,857 s and its faults after
-1,257 s more. That is over the 200 CPU-minutes aimed for, which stands on the pending list (ci-time). The ten
-mismatch samples, the law's two sweeps at each corner other than tt, the model benches and the fault that reruns the
-model bench are the largest parts.
+The clean-clone run named above took 72 minutes (4,332 s) on 8 cores and 344.0 minutes of CPU (20,579 s user and
+61 s system, from `time` around `bash .ci/run`), with the macro's spec check done after 3,007 s and its faults after
+1,274 s more; other runs shared the machine during part of it, so the wall time is an upper bound. That is over the
+200 CPU-minutes aimed for, which stands on the pending list (ci-time). Summed over the runs of the spec check, under
+that load, the law took 132 minutes (14 runs), model_law 67 (4), trim 28 (3), model 24 (1), startup 22 (4), ripple
+19 (4), vce 16 (4), intercept 15 (1), step 14 (4), loops 12 (4) and the rest 15; the fault that reruns the model
+bench took most of the faults' 21 minutes.
 
 Running it
 ----------
