@@ -51,13 +51,14 @@ build/model/sweep.vvp: model/sweep.sv model/moult.sv
 	@mkdir -p build/model
 	iverilog -g2012 -o $@ model/sweep.sv model/moult.sv
 
-# the production trim on the model of each process, at 27 C and 3.3 V, into the committed code table; the
-# trim row fails while the committed codes are stale, which this target mends, so sign-off's status is ignored
-# and codes.tcl fails on any run that printed no codes
+# the production trim on the model of each process, at 27 C and 3.3 V, into the committed code table, from the
+# model_law bench, which runs it on its reference block runs; the trim_codes row fails while the committed codes
+# are stale, which this target mends, so sign-off's status is ignored and codes.tcl fails on any run that printed
+# no codes
 .PHONY: trim
 trim: netlists
-	-signoff sim signoff/moult.toml trim --corner tt,slow_hot,fast_cold --samples 0 -j 3 --out build/trim
-	tclsh trim/codes.tcl build/trim/spec/trim > build/trim/codes.spice
+	-signoff sim signoff/moult.toml model_law --corner tt,slow_hot,fast_cold --samples 0 -j 3 --out build/trim
+	tclsh trim/codes.tcl build/trim/spec/model_law > build/trim/codes.spice
 	mv build/trim/codes.spice trim/codes.spice
 
 signoff: netlists

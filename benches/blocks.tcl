@@ -182,10 +182,13 @@ xc0n r0n 0 cap_cmim w=20u l=20u m=1
 [rectifier rec0 r0p r0n {sb sc}][stage lim1 pad 0 dp dn][rectifier rec1 dp dn {sb sc}]
 * tile: limiter 2 behind limiter 1, with its rectifier, and limiter 3 as its load
 [stage dut dp dn op on][rectifier rec op on {sb sc}][stage load op on lp ln]
+.option klu
 .control
 [expr {$reference ? "option temp=27" : ""}]
 save v(amp) v(dp) v(dn) v(op) v(on) vrec#branch v(pad) vrec0#branch
-tran 10p $stop 0 10p
+* trapezoidal steps of at most 15 ps under klu, as in the law sweeps
+option method=trap
+tran 15p $stop 0 15p
 let stage_in = v(dp) - v(dn)
 let stage_out = v(op) - v(on)
 let rec = vrec#branch
@@ -215,11 +218,14 @@ xcore rfin sumin spare t1 t2 t3 t4 t5 vb vf nb nc sb sc vdd 0 core
 vsum vdd sumin 0.65
 vspare vdd spare 0.93
 xwrf rfin 0 cparasitic c=20f
+.option klu
 
 .control
 [expr {$reference ? "option temp=27" : ""}]
 save v(amp) v(rfin) vsum#branch [join [lmap k {1 2 3 4 5} {string cat "v(xcore.o${k}p) v(xcore.o${k}n)"}]]
-tran 10p $t 0 10p
+* trapezoidal steps of at most 15 ps under klu, as in the law sweeps
+option method=trap
+tran 15p $t 0 15p
 [join [lmap k {1 2 3 4 5} {string cat "let o$k = v(xcore.o${k}p) - v(xcore.o${k}n)"}] \n]
 let sum = vsum#branch
 wrdata core.dat v(amp) v(rfin) o1 o2 o3 o4 o5 sum
@@ -250,26 +256,39 @@ proc blocks::spice {folder name deck} {
     return $log
 }
 
-# amplitude of the carrier in a waveform over t1 to t2, and the mean
+# amplitude of the carrier in a waveform over t1 to t2, and the mean, with the waveform straight between its
+# samples and cut at t1 and t2, so that an uneven grid and a window between samples read as they should
 proc blocks::fundamental {times values t1 t2} {
     variable freq
+    if {[llength $times] != [llength $values]} {
+        error "times and values differ in number"
+    }
+    if {$t2 <= $t1 || [lindex $times 0] > $t1 || [lindex $times end] < $t2} {
+        error "the waveform does not cover the window $t1 to $t2"
+    }
     set w [expr {2 * acos(-1) * $freq}]
     set c 0.0
     set s 0.0
     set m 0.0
-    set previous {}
-    foreach t $times v $values {
-        if {$t < $t1 || $t > $t2} {
-            continue
+    set ta [lindex $times 0]
+    set va [lindex $values 0]
+    foreach tb [lrange $times 1 end] vb [lrange $values 1 end] {
+        if {$tb > $t1 && $ta < $t2 && $tb > $ta} {
+            set k [expr {($vb - $va) / ($tb - $ta)}]
+            set lo [expr {max($ta, $t1)}]
+            set hi [expr {min($tb, $t2)}]
+            set vlo [expr {$va + $k * ($lo - $ta)}]
+            set vhi [expr {$va + $k * ($hi - $ta)}]
+            set h [expr {$hi - $lo}]
+            # integral of (vlo + k (t - lo)) exp(j w t) from lo to hi
+            set dc [expr {cos($w * $hi) - cos($w * $lo)}]
+            set ds [expr {sin($w * $hi) - sin($w * $lo)}]
+            set c [expr {$c + $vlo * $ds / $w + $k * ($h * sin($w * $hi) / $w + $dc / ($w * $w))}]
+            set s [expr {$s - $vlo * $dc / $w + $k * (-$h * cos($w * $hi) / $w + $ds / ($w * $w))}]
+            set m [expr {$m + 0.5 * $h * ($vlo + $vhi)}]
         }
-        if {$previous ne ""} {
-            lassign $previous t0 v0
-            set dt [expr {$t - $t0}]
-            set c [expr {$c + 0.5 * $dt * ($v0 * cos($w * $t0) + $v * cos($w * $t))}]
-            set s [expr {$s + 0.5 * $dt * ($v0 * sin($w * $t0) + $v * sin($w * $t))}]
-            set m [expr {$m + 0.5 * $dt * ($v0 + $v)}]
-        }
-        set previous [list $t $v]
+        set ta $tb
+        set va $vb
     }
     set span [expr {$t2 - $t1}]
     list [expr {2 * hypot($c, $s) / $span}] [expr {$m / $span}]
@@ -317,6 +336,76 @@ proc blocks::median {values} {
     lindex $sorted [expr {[llength $sorted] / 2}]
 }
 
+# tail and sink currents of the dac deck's log, as an array list keyed kind,code
+proc blocks::dac_currents {log} {
+    variable slope_codes
+    set result {}
+    foreach {kind codes} [list tail {0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15} sink $slope_codes] {
+        foreach code $codes {
+            set lines [regexp -all -inline -line "^$kind $code = (\\S+)\\s*$" $log]
+            if {[llength $lines] != 2 || ![measure::number [lindex $lines 1]]} {
+                error "no single $kind current at code $code in blocks_dac.log"
+            }
+            lappend result $kind,$code [expr {abs([lindex $lines 1])}]
+        }
+    }
+    return $result
+}
+
+# termination from the pad's share of a 50 ohm source's open-circuit voltage, the median over the levels given
+proc blocks::termination {dividers} {
+    if {[llength $dividers] == 0} {
+        error "no pad level to read the termination from"
+    }
+    set x [median $dividers]
+    if {$x <= 0 || $x >= 1} {
+        error "the pad takes $x of the source, which no termination gives"
+    }
+    expr {50 * $x / (1 - $x)}
+}
+
+# f0 and Q of a second-order low-pass from its magnitude and phase (radians) against frequency: f0 where the
+# phase has turned 90 degrees from its start, straight in log frequency between the points about it, and Q the
+# magnitude there over the first point's
+proc blocks::second_order {frequencies magnitude phase} {
+    set start [lindex $phase 0]
+    set quarter [expr {acos(-1) / 2}]
+    set previous {}
+    foreach f $frequencies m $magnitude p $phase {
+        set turned [expr {abs($p - $start)}]
+        if {$turned >= $quarter} {
+            if {$previous eq ""} {
+                error "the output section's phase starts turned by 90 degrees"
+            }
+            lassign $previous f1 m1 turned1
+            set u [expr {($quarter - $turned1) / ($turned - $turned1)}]
+            set f0 [expr {$f1 * pow($f / $f1, $u)}]
+            set q [expr {$m1 * pow($m / $m1, $u) / [lindex $magnitude 0]}]
+            return [list $f0 $q]
+        }
+        set previous [list $f $m $turned]
+    }
+    error "the output section's phase never turns by 90 degrees"
+}
+
+# share of the leaf rectifiers' current that reaches the drawn core's sum, by least squares through zero
+proc blocks::share {measured predicted} {
+    set num 0.0
+    set den 0.0
+    foreach m $measured p $predicted {
+        set num [expr {$num + $m * $p}]
+        set den [expr {$den + $p * $p}]
+    }
+    if {$den == 0} {
+        error "no rectified current to fit the drawn core's share to"
+    }
+    set share [expr {$num / $den}]
+    if {$share < 0.8 || $share > 1.2} {
+        error [format "the drawn core's sum takes %.3f of the leaf rectifiers' current, far from 1" $share]
+    }
+    return $share
+}
+
 # runs the block decks in folder and writes the model's parameter file there
 proc blocks::parameters {folder corner reference} {
     variable freq
@@ -329,16 +418,8 @@ proc blocks::parameters {folder corner reference} {
     variable summer_step
     variable summer_hold
     variable slope_codes
-    set log [spice $folder blocks_dac [dac_deck $reference]]
-    foreach {kind codes} [list tail {0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15} sink $slope_codes] {
-        foreach code $codes {
-            if {![regexp -line "^$kind $code = (\\S+)\\s*$" $log -> value] || ![measure::number $value]} {
-                error "no $kind current at code $code in blocks_dac.log"
-            }
-            set current($kind,$code) [expr {abs($value)}]
-            lappend found($kind) $current($kind,$code)
-        }
-    }
+    array set current [dac_currents [spice $folder blocks_dac [dac_deck $reference]]]
+    set found(tail) [lmap code {0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15} {set current(tail,$code)}]
     set unit [expr {($current(sink,31) - $current(sink,0)) / 31.0}]
     set sink {}
     for {set code 0} {$code < 32} {incr code} {
@@ -359,19 +440,7 @@ proc blocks::parameters {folder corner reference} {
     }
 
     lassign [measure::waveform [measure::slurp [file join $folder filter.dat]]] frequencies magnitude phase
-    set dc_gain [lindex $magnitude 0]
-    set start [lindex $phase 0]
-    set f0 {}
-    foreach f $frequencies m $magnitude p $phase {
-        if {abs($p - $start) >= acos(-1) / 2} {
-            set f0 $f
-            set q [expr {$m / $dc_gain}]
-            break
-        }
-    }
-    if {$f0 eq ""} {
-        error "the output section's phase never turns by 90 degrees"
-    }
+    lassign [second_order $frequencies $magnitude $phase] f0 q
 
     # rectifiers from the tile of leaf cells, each against its own input amplitude
     spice $folder blocks_tran [tran_deck $reference]
@@ -424,18 +493,8 @@ proc blocks::parameters {folder corner reference} {
         lappend predicted $rectified
         lappend measured [expr {[lindex [fundamental $times $sum $t1 $t2] 1] - $sum_idle}]
     }
-    set x [median $dividers]
-    set rterm [expr {50 * $x / (1 - $x)}]
-    set num 0.0
-    set den 0.0
-    foreach m $measured p $predicted {
-        set num [expr {$num + $m * $p}]
-        set den [expr {$den + $p * $p}]
-    }
-    set share [expr {$num / $den}]
-    if {$share < 0.8 || $share > 1.2} {
-        error [format "the drawn core's sum takes %.3f of the leaf rectifiers' current, far from 1" $share]
-    }
+    set rterm [termination $dividers]
+    set share [share $measured $predicted]
     set rect [scaled $rect $share]
     set rect0 [scaled $rect0 $share]
 
@@ -549,10 +608,13 @@ vpin pin 0 pwl($points)
 brf src 0 v = 0.632456 * pow(10, v(pin) / 20) * sin(6.2831853 * 1.95e9 * time)
 rsrc src rfac 50
 cac rfac rfin 100p
+.option klu
 
 .control
 save v(vout)
-tran 10p $t 0 10p
+* trapezoidal steps of at most 15 ps under klu, as in the law sweeps
+option method=trap
+tran 15p $t 0 15p
 "
     set half [expr {4 / 1.95e9}]
     set t 40e-9

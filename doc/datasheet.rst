@@ -444,18 +444,16 @@ pins. The benches take the codes of each process from trim/codes.spice through t
 (0 typical, 1 slow, 2 fast).
 
 The production trim (trim/trim.tcl) runs at 27 C and 3.3 V on sweeps of VOUT from -60 to 0 dBm in 1 dB steps. It
-locates the knees of the staircase, where the step-to-step rise drops. When it finds the knees of REC0 to REC4 and
-their segments lie within 8 to 12 dB, it steps LIM1_CODE to LIM4_CODE until the segments are equal, and sets
-LIM5_CODE from the law below the last knee or holds it at mid-scale with the reason written. It then steps
-SLOPE_CODE until the least-squares slope from -45 to -10 dBm is 20 mV/dB. It runs four rounds of stage and slope
-codes, one of the slope code alone and a final sweep. A missing or non-numeric reading, a sweep of the wrong length
-or levels, or a rise under 10 mV in a 1 dB step from -50 to -10 dBm stops it with a message, while flat ends and
-dips outside that window pass.
+sweeps at mid-scale and once with each stage code moved up by 4, takes the offset and slope out of each sweep over
+-50 to -10 dBm, and solves for the five stage codes that best straighten the law by least squares, with a ridge that
+holds near mid-scale the codes the law cannot tell apart. It then steps SLOPE_CODE until the least-squares slope from
+-45 to -10 dBm is 20 mV/dB, and ends with a sweep at the final codes: eight to ten sweeps in all. A missing or
+non-numeric reading, a sweep of the wrong length or levels, or a rise under 10 mV in a 1 dB step from -50 to -10 dBm
+stops it with a message, while flat ends and dips outside that window pass.
 
 In verification the trim runs on the real-number model of each process, with the model's tables taken from block
-runs at 27 C and 3.3 V of that process (``make trim``). On this design the law has no staircase that the trim can
-read: the model shows three knees at tt and slow, and at fast five knees whose segments are 6 to 13 dB. The trim
-therefore holds every stage code at mid-scale, writes that down, and sets the slope code.
+runs at 27 C and 3.3 V of that process (``make trim``, which runs the model_law bench at tt, slow_hot and
+fast_cold).
 
 .. list-table::
    :header-rows: 1
@@ -470,33 +468,35 @@ therefore holds every stage code at mid-scale, writes that down, and sets the sl
      - SLOPE
      - Model slope (mV/dB)
    * - typical
+     - 3
+     - 11
      - 8
-     - 8
-     - 8
-     - 8
-     - 8
-     - 14
-     - 19.99
+     - 10
+     - 9
+     - 13
+     - 20.02
    * - slow
+     - 2
+     - 10
      - 8
-     - 8
-     - 8
-     - 8
-     - 8
-     - 14
-     - 19.94
+     - 9
+     - 10
+     - 13
+     - 19.98
    * - fast
-     - 8
-     - 8
-     - 8
-     - 8
-     - 8
-     - 15
+     - 6
+     - 11
+     - 9
+     - 9
+     - 9
+     - 13
      - 20.09
 
-The codes come from ``make trim`` on the sources of commit f4dd392, which holds the trim/codes.spice it wrote.
-The trim bench of every CI run repeats the trim at tt, slow_hot and fast_cold and counts the codes that differ
-(row trim_codes).
+The codes come from the production trim on the model (signoff sim runs of the model_law bench at tt, slow_hot and
+fast_cold), written into trim/codes.spice by trim/codes.tcl. The model_law bench of every CI run repeats the trim and
+counts the codes that differ (row trim_codes). On the extracted core at 27 C and 3.3 V the trim takes the law error
+from -45 to -10 dBm from 0.174 to 0.124 dB rms at tt, 0.181 to 0.131 dB at slow and 0.169 to 0.121 dB at fast, and
+the slope reads 19.82, 19.77 and 19.94 mV/dB, about 1 % below the model's.
 
 Layout
 ------
@@ -574,8 +574,8 @@ These items of signoff/pending are still open, each with its reason there.
        aimed for, because one intercept coefficient cannot follow both the tt ends and the slow corners.
    * - crossed-op
      - At the crossing ff_hot_high_wcs, outside the sign-off corners, the whole macro finds no operating point.
-   * - trim-stage-codes
-     - The trim holds every stage code at mid-scale, because the law shows no staircase that it can read, and it
-       sets SLOPE_CODE alone.
+   * - model-corners
+     - The model reads up to 2.2 dB below the transistors at slow_hot and up to 1.0 dB above them at fast_cold, and
+       its slope is about 1 % high at tt.
    * - ci-time
      - The CI run takes longer than the 60 minutes aimed for on 8 cores.

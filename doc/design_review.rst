@@ -55,8 +55,9 @@ and vce benches.
      - The rectifier tables come from transient runs of the loaded limiter tile at 1.95 GHz, so they hold the
        limited waveform, and the stage tables from the drawn core at the same levels. The codes in
        trim/codes.spice were written by make trim after the model agreement row was met at tt.
-     - model bench (model_agreement at tt, -0.05 to +0.38 dB in the CI run), trim bench (trim_codes, no stale code at
-       tt, slow_hot and fast_cold), and the slope rows on the transistors with the trimmed codes.
+     - model bench (model_agreement at tt, -0.05 to +0.38 dB in the CI run), the trim inside the model_law bench
+       (trim_codes, no stale code at tt, slow_hot and fast_cold), and the slope rows on the transistors with the
+       trimmed codes.
    * - R7
      - Six idling rectifiers put VOUT at 1.78 V at -10 dBm, above what the output passes at 3.0 V.
      - blocks the top of the law at 3.0 V
@@ -75,9 +76,8 @@ and vce benches.
      - Rules written into the trim's description (monotonic test only from -50 to -10 dBm, LIM5_CODE from the law
        below the last knee or held at mid-scale).
      - tests/trim.test: flat ends and a dip at the top pass, a step under 10 mV from -50 to -10 dBm fails, and
-       LIM5_CODE is held with its reason when one segment below the last knee is not 3 dB inside the sweep. The
-       trim bench judges staleness by codes. On this design's law the trim finds no staircase and holds every
-       stage code at mid-scale with its reason (trim-stage-codes on the pending list).
+       LIM5_CODE was held with its reason when one segment below the last knee was not 3 dB inside the sweep. The
+       knees gave way to the stage trim from measured sensitivities (R18), and the LIM5 case is a listed miss.
    * - R10
      - CPU time was estimated, not measured.
      - eats margin
@@ -193,21 +193,33 @@ column gives the runs of each repair by bench and corner, on the extracted core 
      - The stage trim looks for knees that this law does not show, so it held every stage code at 8, even with
        +0.8 and -0.8 dB planted on two stages of the model.
      - blocks the trim's purpose
-     - Not repaired yet: a trim from measured sensitivities is the fix taken up.
-     - open: trim-stage-codes on the pending list; the trim sets SLOPE_CODE alone.
+     - The stage codes come from measured sensitivities: one sweep a stage with its code moved by 4, the offset and
+       slope taken out over -50 to -10 dBm, least squares with a ridge toward mid-scale, each code tried one either
+       way, then SLOPE_CODE; eight to ten sweeps (doc/failures.rst, Stage trim from measured sensitivities).
+     - tests/trim.test: soft laws and the tt model with planted stage errors, whose law error the trim lowers; the
+       sharp-knee staircases and one soft single-stage case are listed misses (tests/misses). trim_codes on the
+       model_law bench. On the extracted core the trimmed codes take the law error at 27 C and 3.3 V from 0.17 to
+       0.12 dB rms at every process (README, Production trim).
    * - R19
      - The model read about 0.3 dB high at tt, because blocks::fundamental divides by the whole window but
        integrates only between the samples inside it, and the two idle currents left on Rsum are not scaled with
        the slope code. blocks.tcl has no test, and the model's case file has rsource equal to rterm.
      - eats margin
-     - Not repaired yet.
-     - open: model_agreement is met at tt (within 0.5 dB) but carries both errors.
+     - The window is integrated over straight pieces cut at its ends, the standing currents scale with the slope
+       code, and f0 and Q are read between frequency points; tests/blocks.test holds known answers for the window,
+       the termination, f0 and Q, the share fit and a missing or garbled dac log. The model's case file has a
+       30 ohm termination, so a swap of rsource and rterm fails model/tb.sv.
+     - model_agreement at tt -0.26 to 0.13 dB (signoff sim run), short of the 0.15 dB aimed for, with the model's
+       slope about 1 % high (model-corners on the pending list).
    * - R20
      - The model is compared with the transistors at tt alone, yet judged at every corner, and its block runs cost
        as much as a chain sweep.
      - hides a fault
-     - Not repaired yet.
-     - open: ci-time on the pending list; no agreement figure at slow_hot or fast_cold.
+     - The block decks and the chain take 15 ps trapezoidal steps under klu, and the trim runs inside model_law on
+       its reference block runs, so the trim bench and its three block sets are gone.
+     - The model against the transistors from -45 to -10 dBm reads 0.56 to 2.17 dB low at slow_hot and 0.35 to
+       0.97 dB high at fast_cold (signoff sim runs of the model bench): model-corners on the pending list. The model
+       bench at tt took 746 s of CPU against 1,280 s before.
    * - R21
      - The model fault changed only the hand-written chain, not the model's own output section, and cost a whole
        model bench.

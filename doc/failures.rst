@@ -444,8 +444,35 @@ Knees too faint for the trim
    The trim compares the segments between the knees of REC0 to REC4. On the model at tt the law's rise varies by
    under 1 mV/dB between knees, and the trim finds three knees, not five. A stage's tail code also moves its
    limiting level, which the rectifiers follow, so two codes on LIM3 raise the law by 3.0 to 4.8 mV at every
-   level, and the shape of the law changes by under 0.1 dB. The trim now holds LIM1_CODE to LIM5_CODE at mid-scale when it
-   cannot find the five knees, writes that down, and still trims SLOPE_CODE.
+   level, and the shape of the law changes by under 0.1 dB. The trim held LIM1_CODE to LIM5_CODE at mid-scale when it
+   could not find the five knees, and trimmed SLOPE_CODE alone, until the stage trim from measured sensitivities
+   below replaced the knees.
+
+Stage trim from measured sensitivities
+   Since the law shows no knees, the trim now moves each stage code by 4 from mid-scale, takes the offset and slope
+   out of each sweep over -50 to -10 dBm and solves for the codes by least squares with a ridge toward mid-scale.
+   On the model it took the law error from 0.100 to 0.055 dB rms at tt (0.257 to 0.155 dB peak), from 0.111 to
+   0.068 dB at slow and from 0.086 to 0.057 dB at fast, with codes 3, 11, 8, 10 and 9 at tt. On the extracted core
+   at 27 C and 3.3 V the law from -45 to -10 dBm in 5 dB steps went from 0.174 to 0.124 dB rms at tt, 0.181 to
+   0.131 dB at slow and 0.169 to 0.121 dB at fast, but the trimmed slope read 19.82 mV/dB at tt where the model gave
+   20.02, because the model's slope is about 1 % high, one SLOPE_CODE. The ten mismatch samples then read 19.16 to
+   19.93 mV/dB (signoff sim runs of the law bench with the new codes). On the synthetic staircases with sharp knees
+   the least-squares optimum is not equal stage gains, so those test cases stay as listed misses. The ridge of
+   2e-5 dB squared a code squared was chosen from runs at 5e-6 to 5e-5 on the tt model with planted errors: below
+   it LIM1 ran to code 0 on the nominal part, above it the law error fell less than half as far.
+
+Model read high from its window bookkeeping
+   blocks::fundamental integrated only between the samples inside a window but divided by the whole window, so a
+   constant read 0.985 in the idle window and about 0.995 at the levels: each rectifier's rise read about 0.7 uA
+   high, about 0.2 dB on VOUT. The summer table, taken at SLOPE_CODE 16 with two standing currents on Rsum, was not
+   corrected for those currents at other codes (+0.13 dB at code 14). The integral now runs over straight pieces
+   cut at the window's ends, the two standing currents scale with the slope code, and the output section's f0 and
+   Q are read between the frequency points around 90 degrees. model_agreement at tt went from 0.076 to 0.325 dB
+   (CI run of commit 30d22fe, chain in 10 ps gear steps) to -0.260 to 0.126 dB (signoff sim run of the model bench,
+   chain and block runs in 15 ps trapezoidal steps), which leaves the model's slope about 1 % high and short of the
+   0.15 dB aimed for. At slow_hot the model reads 0.56 to 2.17 dB below the transistors from -45 to -10 dBm, and at
+   fast_cold 0.35 to 0.97 dB above them, so the model misses the drift at those corners over the whole window, not
+   only below -45 dBm (signoff sim runs of the model bench at those corners with the trimmed codes).
 
 Slope over mismatch below the limit after the trim
    At mid-scale codes the ten mismatch samples at tt read 19.11 to 20.53 mV/dB around a nominal 20.25 mV/dB. The trim

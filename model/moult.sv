@@ -241,6 +241,9 @@ module moult #(
         current[k] = slope_scale * rect(amplitude[k + 1]);
         d += current[k] - slope_scale * rect(0);
       end
+      // the summer table holds two standing currents at slope_ref (six rectifiers less four replica units),
+      // which scale with the slope code as the rectifiers' own do
+      d += (slope_scale - 1) * (rect0(0) + rect(0));
       v_dc = summer(d);
     end
     @(loaded, rf_emf, lim_codes, slope_code);

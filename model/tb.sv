@@ -81,7 +81,8 @@ module tb;
     lim_code[1] = 9;
     lim_code[2] = 7;
     slope_code = 20;
-    level(0.004);
+    // 50 ohm source into the case file's 30 ohm termination, so a swap of the two reads 5/3 of this
+    level(0.002 * 80 / 30);
     check("pad divider", dut.v_pad, 0.002);
     check("LIM1 input at the pad", dut.amplitude[1], 0.002);
     check("LIM1 output at code 9", dut.amplitude[2], 1.01 * 2 * 0.002);
@@ -95,7 +96,9 @@ module tb;
     check("saturated output", dut.v_dc, 0.9 + 0.6 * 110e-6 / 500e-6);
     slope_code = 20;
     level(4);
-    check("saturated output at slope code 20", dut.v_dc, 0.9 + 0.6 * (1.04 * 610e-6 - 500e-6) / 500e-6);
+    // with the two standing currents of the summer table (REC0's and one REC's idle) scaled as well
+    check("saturated output at slope code 20", dut.v_dc,
+          0.9 + 0.6 * (1.04 * 610e-6 + 0.04 * 150e-6 - 500e-6) / 500e-6);
 
     // law
     codes(8, 16);

@@ -49,11 +49,12 @@ test model-sweep "a sweep from -60 to 0 dBm prints 61 levels in order, each with
 } -result {61 1 61 {sweep_done = 61}}
 
 test model-sweep-step "a -40 to -10 dBm step held 20 ns starts and ends at the sweep's -40 dBm level" -body {
+    regexp -line {^vout_v = (\S+)$} [sweep model_params.txt +from=-40 +to=-40 +step=1] -> level
     set output [sweep model_params.txt +step_from=-40 +step_to=-10 +hold=20n]
     set rows [regexp -all -inline -line {^time_ns = (\S+)\nvout_v = (\S+)$} $output]
-    list [expr {[llength $rows] / 3}] [lindex $rows 1] [lindex $rows 2] [lindex $rows end-1] [lindex $rows end] \
-        [lindex [split $output \n] end]
-} -result {1200 0.0500 0.7053687 60.0000 0.7053687 {step_done = 1200}}
+    list [expr {[llength $rows] / 3}] [lindex $rows 1] [expr {abs([lindex $rows 2] - $level) < 1e-6}] \
+        [lindex $rows end-1] [expr {abs([lindex $rows end] - $level) < 1e-6}] [lindex [split $output \n] end]
+} -result {1200 0.0500 1 60.0000 1 {step_done = 1200}}
 
 test model-sweep-code "a code out of range is refused" -body {
     sweep model_params.txt +lim=8,8,16,8,8

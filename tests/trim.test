@@ -69,6 +69,72 @@ proc straight {codes} {
     append text "sweep_done = 61\n"
 }
 
+# the same stages without a clip: each limits as tanh at the limit level and each rectifier reads tanh of its
+# input against that level, so the law has no sharp knee
+proc soft {options codes} {
+    set errors {0 0 0 0 0}
+    set lsb 0.1
+    set slope_lsb 0.01
+    set slope_error 0.0
+    set limit -9.5
+    dict with options {}
+    set top [expr {pow(10, $limit / 20.0)}]
+    set scale [expr {0.2674 * (1.0 + $slope_error) * (1.0 + $slope_lsb * ([dict get $codes slope] - 16))}]
+    set text ""
+    for {set pin -60} {$pin <= 0} {incr pin} {
+        set a [expr {pow(10, $pin / 20.0)}]
+        set sum [expr {1.45 * tanh($a / $top)}]
+        foreach error $errors stage {lim1 lim2 lim3 lim4 lim5} {
+            set g [expr {pow(10, (10.0 + $error + $lsb * ([dict get $codes $stage] - 8)) / 20.0)}]
+            set a [expr {$top * tanh($g * $a / $top)}]
+            set sum [expr {$sum + tanh($a / $top)}]
+        }
+        append text "pin_dbm = $pin\nvout_v = [format %.6f [expr {0.13 + $scale * $sum}]]\n"
+    }
+    append text "sweep_done = 61\n"
+}
+
+# the real-number model on a parameter file of block runs at tt, with input-referred stage gain errors in dB
+# planted by scaling each stage table's inputs
+proc planted {errors} {
+    global here
+    set handle [open [file join $here cases trim_model_tt.txt]]
+    set text [read $handle]
+    close $handle
+    set out ""
+    foreach line [split $text \n] {
+        if {[regexp {^stage(\d) (\d+) (.*)$} $line -> k n pairs]} {
+            set g [expr {pow(10, [lindex $errors $k-1] / 20.0)}]
+            set line "stage$k $n [join [lmap {x y} $pairs {list [expr {$x / $g}] $y}]]"
+        }
+        append out $line \n
+    }
+    set path [file join [makeDirectory trim-model] planted-[join $errors _].txt]
+    set handle [open $path w]
+    puts -nonewline $handle $out
+    close $handle
+    return $path
+}
+
+proc model {params codes} {
+    global image root
+    if {![info exists image]} {
+        set image [file join [makeDirectory trim-model] sweep.vvp]
+        exec iverilog -g2012 -o $image [file join $root model sweep.sv] [file join $root model moult.sv] 2>@1
+    }
+    set lims [join [lmap stage {lim1 lim2 lim3 lim4 lim5} {dict get $codes $stage}] ,]
+    exec vvp -n $image +params=$params +lim=$lims +slope=[dict get $codes slope] +from=-60 +to=0 +step=1
+}
+
+# the law error before and after a trim, printed, and whether the trim lowered it
+proc errors {name result} {
+    puts [format "%s: law error %.4f dB rms (%.3f dB peak) at mid-scale, %.4f dB rms (%.3f dB peak) trimmed,\
+        codes %s" $name [dict get $result error_before_db] [dict get $result peak_before_db] \
+        [dict get $result error_after_db] [dict get $result peak_after_db] \
+        [lmap stage {lim1 lim2 lim3 lim4 lim5 slope} {dict get $result $stage}]]
+    expr {[dict get $result error_after_db] < [dict get $result error_before_db]}
+}
+
 proc fitted_slope {options codes} {
     set volts [trim::readings [law $options $codes]]
     set pins {}
@@ -140,10 +206,6 @@ test trim-zero "no stage errors leave every code at mid-scale" -body {
     codes [trim::run {law {}}]
 } -result {8 8 8 8 8 16}
 
-test trim-knees "the knees of REC0 to REC4 are found within 0.02 dB, 10 dB apart" -body {
-    lmap knee [dict get [trim::run {law {}}] knees] {format %.2f $knee}
-} -match regexp -result {^-9\.5[01] -19\.5[01] -29\.5[01] -39\.5[01] -49\.5[01]$}
-
 test trim-rising "errors rising from LIM1 to LIM5" -body {
     trimmed {errors {-0.4 -0.2 0.0 0.2 0.4}} held
 } -result {}
@@ -186,21 +248,16 @@ test trim-held "LIM5 is held at mid-scale, and the note says why" -body {
 } -result {8 {{LIM5_CODE held at 8: the knee that LIM5 moves belongs one segment (10.0 dB) below the last knee\
     (-49.51 dBm), at -59.51 dBm, which is less than 3 dB inside the sweep}}}
 
-test trim-rec5-missing "a knee of REC5 missing where the sweep should show it fails" -body {
-    trim::run {law {errors {-0.5 -0.5 -0.5 -0.6 1.0}}}
-} -returnCodes error -result "no knee found below the last knee at -47.41 dBm in round 1, though the sweep reaches\
-    12.6 dB below it"
-
 test trim-range "a stage beyond the reach of its code stops at the end of the range with a note" -body {
     set result [trim::run {law {errors {1.2 0.0 0.0 -0.4 0.0}}}]
     list [dict get $result lim1] [dict get $result notes]
 } -match glob -result {0 {{LIM5_CODE held*} {LIM1_CODE is at 0 with a segment of 10.* dB against 10.* dB}}}
 
-test trim-calls "a trim makes six sweeps" -body {
+test trim-calls "a trim makes at most ten sweeps: one at mid-scale, one a stage, the slope's and a last one" -body {
     set calls 0
     trim::run {counted {errors {0.5 -0.3 0.1 -0.5 0.2}}}
-    set calls
-} -result 6
+    expr {$calls >= 7 && $calls <= 10}
+} -result 1
 
 test trim-slope "the slope after the trim is within one LSB of 20 mV/dB" -body {
     expr {abs([dict get [trim::run {law {errors {0.5 -0.3 0.1 -0.5 0.2} slope_error -0.08}}] slope_mv_per_db] - 20.0) < 0.2}
@@ -214,18 +271,60 @@ test trim-garbled "a garbled sweep stops the trim with the reading named" -body 
     trim::run [list apply {{text codes} {return $text}} [cases trim_garbled.txt]]
 } -returnCodes error -result "reading 31 (-30 dBm): vout_v is not a number: 0.98.1"
 
-test trim-not-staircase "knees whose segments are no staircase of stage gains keep the stage codes at mid-scale" -body {
-    set result [trim::run {law {errors {0 2.5 0 -2.5 0}}}]
-    list [lmap stage {lim1 lim2 lim3 lim4 lim5} {dict get $result $stage}] \
-        [string match "LIM1_CODE to LIM5_CODE held at 8: the knees (at *) are not a staircase of stage gains*" \
-            [lindex [dict get $result notes] 0]]
-} -result {{8 8 8 8 8} 1}
-
-test trim-no-knees "a law without knees keeps the stage codes at mid-scale, says so and trims the slope" -body {
+test trim-straight "a straight law, which no stage code changes, keeps the stage codes at mid-scale and trims the slope" -body {
     set result [trim::run straight]
     list [lmap stage {lim1 lim2 lim3 lim4 lim5 slope} {dict get $result $stage}] [dict get $result notes]
-} -result {{8 8 8 8 8 16} {{LIM1_CODE to LIM5_CODE held at 8: the law shows 0 knees, not the five of REC0 to REC4 and\
-at most one more that the segments need}}}
+} -result {{8 8 8 8 8 16} {}}
+
+# the trim on laws without sharp knees
+
+test trim-soft "the soft law at nominal gains: the trim lowers its error" -body {
+    errors soft [trim::run {soft {}}]
+} -result 1
+
+test trim-soft-lim2 "LIM2 0.43 dB high: its code falls about 4 codes against the nominal law's trim" -body {
+    set nominal [dict get [trim::run {soft {}}] lim2]
+    set result [trim::run {soft {errors {0 0.43 0 0 0}}}]
+    errors soft-lim2 $result
+    set moved [expr {[dict get $result lim2] - $nominal}]
+    expr {$moved <= -3 && $moved >= -5 ? "moved" : "moved $moved"}
+} -result moved
+
+test trim-soft-lim3 "LIM3 0.43 dB low: its code rises about 4 codes against the nominal law's trim" -body {
+    set nominal [dict get [trim::run {soft {}}] lim3]
+    set result [trim::run {soft {errors {0 0 -0.43 0 0}}}]
+    errors soft-lim3 $result
+    set moved [expr {[dict get $result lim3] - $nominal}]
+    expr {$moved >= 3 && $moved <= 5 ? "moved" : "moved $moved"}
+} -result moved
+
+test trim-soft-planted "errors of +0.5, -0.4, +0.3, -0.5 and +0.4 dB: the trim lowers the law error" -body {
+    errors soft-planted [trim::run {soft {errors {0.5 -0.4 0.3 -0.5 0.4}}}]
+} -result 1
+
+test trim-model "the model at tt: the trim lowers the law error" -body {
+    errors model [trim::run [list model [planted {0 0 0 0 0}]]]
+} -result 1
+
+test trim-model-planted "the model at tt with +0.5, -0.4, +0.3, -0.5 and +0.4 dB on the stages: the trim lowers the error" -body {
+    errors model-planted [trim::run [list model [planted {0.5 -0.4 0.3 -0.5 0.4}]]]
+} -result 1
+
+test trim-model-two "the model at tt with +0.8 dB on LIM1 and -0.8 dB on LIM4: the trim lowers the error" -body {
+    errors model-two [trim::run [list model [planted {0.8 0 0 -0.8 0}]]]
+} -result 1
+
+test trim-garbled-middle "a sweep garbled in the middle of the trim stops it with the reading named" -body {
+    set calls 0
+    trim::run [list apply {{codes} {
+        incr ::calls
+        set text [soft {} $codes]
+        if {$::calls == 4} {
+            set text [string map {"pin_dbm = -30\nvout_v = " "pin_dbm = -30\nvout_v = 0.9x"} $text]
+        }
+        return $text
+    }}]
+} -returnCodes error -match glob -result "reading 31 (-30 dBm): vout_v is not a number: 0.9x*"
 
 # sweeps read from the cases
 
@@ -278,9 +377,8 @@ test readings-no-vout "a level without its reading fails" -body {
 
 test script-run "the script passes the codes and the sweep to the model and prints the codes" -body {
     lassign [script trim_law.txt] output calls first
-    list [lrange [split $output \n] 0 5] [regexp {\nslope_mv_per_db = 20\.00\d\nnote = LIM5_CODE held at 8} $output] \
-        $calls $first
-} -result {{{lim1_code = 8} {lim2_code = 8} {lim3_code = 8} {lim4_code = 8} {lim5_code = 8} {slope_code = 16}} 1 6\
+    list [lrange [split $output \n] 0 5] [regexp {\nslope_mv_per_db = 20\.00\d\n} $output] $calls $first
+} -result {{{lim1_code = 8} {lim2_code = 8} {lim3_code = 8} {lim4_code = 8} {lim5_code = 8} {slope_code = 16}} 1 7\
     {+lim=8,8,8,8,8 +slope=16 +from=-60 +to=0 +step=1}}
 
 test script-garbled "the script exits with the message on a garbled sweep" -body {

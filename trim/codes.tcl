@@ -1,4 +1,4 @@
-# writes trim/codes.spice from the trim bench's runs at one corner of each process
+# writes trim/codes.spice from the model_law bench's runs at one corner of each process, which run the trim
 set folder [lindex $argv 0]
 set processes {tt 0 slow_hot 1 fast_cold 2}
 

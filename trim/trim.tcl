@@ -3,34 +3,24 @@ namespace eval trim {
     variable first -60
     variable last 0
 
-    # rise test and slope fit windows, dBm
+    # rise test, slope fit and shape windows, dBm
     variable rise_from -50
     variable rise_to -10
     variable min_rise 0.010
     variable fit_from -45
     variable fit_to -10
+    variable shape_from -50
+    variable shape_to -10
 
-    # nominal code steps and the slope aimed for
-    variable lim_lsb_db 0.1
+    # stage codes: each is moved by probe codes for its sensitivity, and ridge (dB squared a code squared, against
+    # the mean square error of the law) holds the codes that the law cannot tell apart near mid-scale
+    variable probe 4
+    variable ridge 2e-5
+
+    # slope code steps and the slope aimed for
     variable slope_lsb_mv 0.2
     variable slope_mv 20.0
-
-    # a knee needs two readings below it, and the error of LIM5 can put the knee of REC5 a dB further down, so
-    # LIM5 is trimmed only when one segment below the last knee lies this far inside the sweep
-    variable reach 3.0
-
-    # segments of a staircase whose stages the codes can equalise, dB
-    variable segment_low 8.0
-    variable segment_high 12.0
-
-    # rounds of stage and slope codes, before a round of the slope code alone and the final sweep
-    variable rounds 4
-
-    # a knee drops the rise by more than this and by more than a share of the strongest knee below the top one,
-    # and lies this far in dB from any stronger knee
-    variable min_drop 0.0003
-    variable share 0.3
-    variable spacing 6.0
+    variable slope_rounds 3
 }
 
 proc trim::number {value} {
@@ -115,59 +105,6 @@ proc trim::readings {text} {
     return $volts
 }
 
-# levels where the rise falls most steeply, highest first
-proc trim::knees {volts} {
-    variable first
-    variable min_drop
-    variable share
-    variable spacing
-    set n [llength $volts]
-    set drops {0.0}
-    for {set i 1} {$i < $n - 1} {incr i} {
-        lappend drops [expr {2 * [lindex $volts $i] - [lindex $volts $i-1] - [lindex $volts $i+1]}]
-    }
-    lappend drops 0.0
-
-    # a knee between two levels shares its drop between them in proportion to its distance from each, so
-    # knees are looked for in pairs of neighbouring drops; the curvature of the law around a knee is taken off
-    # as a line through the drops on either side of its pair
-    set pairs {}
-    for {set i 0} {$i < $n - 1} {incr i} {
-        lappend pairs [expr {[lindex $drops $i] + [lindex $drops $i+1]}]
-    }
-    set candidates {}
-    for {set i 2} {$i < $n - 3} {incr i} {
-        set pair [lindex $pairs $i]
-        if {$pair < $min_drop || [lindex $pairs $i-1] > $pair || [lindex $pairs $i+1] >= $pair} {
-            continue
-        }
-        set before [lindex $drops $i-1]
-        set after [lindex $drops $i+2]
-        set lower [expr {[lindex $drops $i] - (2 * $before + $after) / 3.0}]
-        set upper [expr {[lindex $drops $i+1] - ($before + 2 * $after) / 3.0}]
-        lappend candidates [list [expr {$first + $i + $upper / ($lower + $upper)}] $pair]
-    }
-
-    # the top knee, where REC0 flattens the law, is the strongest by far, so the others are held to a share of
-    # the strongest below it; a ripple between knees is weaker than the knee beside it and is dropped
-    set candidates [lsort -real -decreasing -index 1 $candidates]
-    set knees {}
-    set largest {}
-    foreach candidate $candidates {
-        lassign $candidate level pair
-        if {[llength $knees] >= 2 && $pair < $share * $largest} {
-            break
-        }
-        if {[llength [lmap knee $knees {expr {abs($knee - $level) < $spacing ? 1 : [continue]}}]] == 0} {
-            lappend knees $level
-            if {[llength $knees] == 2} {
-                set largest $pair
-            }
-        }
-    }
-    return [lsort -real -decreasing $knees]
-}
-
 # least-squares slope of y against x
 proc trim::fit {xs ys} {
     set n [llength $xs]
@@ -202,17 +139,6 @@ proc trim::mean {values} {
     expr {[tcl::mathop::+ {*}$values] / double([llength $values])}
 }
 
-# one sweep: its readings, its knees from REC0 down and the segments between them
-proc trim::sweep {measure codes} {
-    set volts [readings [{*}$measure $codes]]
-    set knees [knees $volts]
-    set segments {}
-    foreach upper [lrange $knees 0 end-1] lower [lrange $knees 1 end] {
-        lappend segments [expr {$upper - $lower}]
-    }
-    list $volts $knees $segments
-}
-
 # next code of a trim from the {code value} pairs of its sweeps so far. The step is taken by the LSB that the pairs
 # show once the code has moved, held within half and one and a half times the nominal LSB, because the real one
 # can be 40 % off and a nominal step then stops short or overshoots.
@@ -226,86 +152,193 @@ proc trim::toward {seen aim nominal top} {
     clamp [expr {$code + round(($aim - $value) / $lsb)}] $top
 }
 
-proc trim::run {measure} {
+# readings over the shape window less their least-squares line, in dB at the slope given in V/dB
+proc trim::shape {volts slope} {
     variable first
-    variable segment_low
-    variable segment_high
-    variable reach
-    variable rounds
-    variable lim_lsb_db
+    variable shape_from
+    variable shape_to
+    set pins {}
+    for {set pin $shape_from} {$pin <= $shape_to} {incr pin} {
+        lappend pins $pin
+    }
+    set ys [lrange $volts $shape_from-$first $shape_to-$first]
+    set b [fit $pins $ys]
+    set a [expr {[mean $ys] - $b * [mean $pins]}]
+    lmap pin $pins y $ys {expr {($y - $a - $b * $pin) / $slope}}
+}
+
+proc trim::rms {values} {
+    set sum 0.0
+    foreach value $values {
+        set sum [expr {$sum + $value * $value}]
+    }
+    expr {sqrt($sum / [llength $values])}
+}
+
+proc trim::peak {values} {
+    tcl::mathfunc::max {*}[lmap value $values {expr {abs($value)}}]
+}
+
+# mean square of the shape e + S x over its levels, and the ridge on x
+proc trim::cost {e columns x} {
+    variable ridge
+    set sum 0.0
+    for {set i 0} {$i < [llength $e]} {incr i} {
+        set r [lindex $e $i]
+        foreach column $columns dx $x {
+            set r [expr {$r + [lindex $column $i] * $dx}]
+        }
+        set sum [expr {$sum + $r * $r}]
+    }
+    expr {$sum / [llength $e] + $ridge * [tcl::mathop::+ {*}[lmap dx $x {expr {$dx * $dx}}]]}
+}
+
+# solution of the square system a x = b by gaussian elimination with partial pivoting
+proc trim::solve {a b} {
+    set n [llength $b]
+    for {set i 0} {$i < $n} {incr i} {
+        lset a $i [concat [lindex $a $i] [lindex $b $i]]
+    }
+    for {set k 0} {$k < $n} {incr k} {
+        set p $k
+        for {set i [expr {$k + 1}]} {$i < $n} {incr i} {
+            if {abs([lindex $a $i $k]) > abs([lindex $a $p $k])} {
+                set p $i
+            }
+        }
+        set row [lindex $a $p]
+        lset a $p [lindex $a $k]
+        lset a $k $row
+        for {set i [expr {$k + 1}]} {$i < $n} {incr i} {
+            set f [expr {[lindex $a $i $k] / [lindex $a $k $k]}]
+            for {set j $k} {$j <= $n} {incr j} {
+                lset a $i $j [expr {[lindex $a $i $j] - $f * [lindex $a $k $j]}]
+            }
+        }
+    }
+    set x [lrepeat $n 0.0]
+    for {set i [expr {$n - 1}]} {$i >= 0} {incr i -1} {
+        set sum [lindex $a $i $n]
+        for {set j [expr {$i + 1}]} {$j < $n} {incr j} {
+            set sum [expr {$sum - [lindex $a $i $j] * [lindex $x $j]}]
+        }
+        lset x $i [expr {$sum / [lindex $a $i $i]}]
+    }
+    return $x
+}
+
+# stage code changes from mid-scale that best straighten the shape e, from each stage's shape change a code:
+# least squares with the ridge, then each code rounded and tried one either way on the same linear model
+proc trim::stage_codes {e columns} {
+    variable ridge
+    set n [llength $columns]
+    set levels [llength $e]
+    set a {}
+    set b {}
+    foreach ci $columns {
+        set row {}
+        foreach cj $columns {
+            set sum 0.0
+            foreach u $ci v $cj {
+                set sum [expr {$sum + $u * $v}]
+            }
+            lappend row [expr {$sum / $levels}]
+        }
+        lappend a $row
+        set sum 0.0
+        foreach u $ci r $e {
+            set sum [expr {$sum - $u * $r}]
+        }
+        lappend b [expr {$sum / $levels}]
+    }
+    for {set i 0} {$i < $n} {incr i} {
+        lset a $i $i [expr {[lindex $a $i $i] + $ridge}]
+    }
+    set x [solve $a $b]
+
+    set best {}
+    set best_cost {}
+    set tries [list [lmap dx $x {expr {[clamp [expr {8 + round($dx)}] 15] - 8}}]]
+    foreach index [lsearch -all $x *] {
+        set next {}
+        foreach try $tries {
+            foreach step {-1 0 1} {
+                lappend next [lreplace $try $index $index [expr {[clamp [expr {8 + [lindex $try $index] + $step}] 15] - 8}]]
+            }
+        }
+        set tries [lsort -unique $next]
+    }
+    foreach try $tries {
+        set c [cost $e $columns $try]
+        if {$best eq "" || $c < $best_cost} {
+            set best $try
+            set best_cost $c
+        }
+    }
+    list $best $x
+}
+
+proc trim::run {measure} {
+    variable probe
     variable slope_lsb_mv
     variable slope_mv
+    variable slope_rounds
+    set stages {lim1 lim2 lim3 lim4 lim5}
     set codes {lim1 8 lim2 8 lim3 8 lim4 8 lim5 8 slope 16}
-    set seen {}
     set notes {}
 
-    # the segments are brought to their mean at mid-scale, which keeps the codes centred. A law whose ripple is
-    # too small to show the knees of REC0 to REC4 has no segments to compare, and its stage codes stay at
-    # mid-scale while the slope is still trimmed.
-    lassign [sweep $measure $codes] volts knees segments
-    set stages {}
-    set found [expr {[llength $knees] ? " (at [join [lmap knee $knees {format %.2f $knee}] {, }] dBm)" : ""}]
-    if {[llength $knees] < 5 || [llength $knees] > 6} {
-        lappend notes "LIM1_CODE to LIM5_CODE held at 8: the law shows [llength $knees] knees$found, not the five of\
-            REC0 to REC4 and at most one more that the segments need"
-    } elseif {[tcl::mathfunc::min {*}[lrange $segments 0 3]] < $segment_low
-            || [tcl::mathfunc::max {*}[lrange $segments 0 3]] > $segment_high} {
-        lappend notes "LIM1_CODE to LIM5_CODE held at 8: the knees$found are not a staircase of stage gains, with\
-            segments of [join [lmap segment [lrange $segments 0 3] {format %.1f $segment}] {, }] dB outside\
-            $segment_low to $segment_high dB"
-    } else {
-        set target [mean [lrange $segments 0 3]]
-        set stages {lim1 lim2 lim3 lim4}
-        if {[lindex $knees 4] - $target >= $first + $reach} {
-            lappend stages lim5
-        } else {
-            lappend notes [format "LIM5_CODE held at 8: the knee that LIM5 moves belongs one segment (%.1f dB) below\
-                the last knee (%.2f dBm), at %.2f dBm, which is less than %.0f dB inside the sweep" \
-                $target [lindex $knees 4] [expr {[lindex $knees 4] - $target}] $reach]
-        }
+    # the law at mid-scale and with each stage code moved by the probe, the offset and slope taken out of each
+    set volts [readings [{*}$measure $codes]]
+    set volts_per_db [expr {[slope $volts] / 1000.0}]
+    if {$volts_per_db <= 0} {
+        error "the law at mid-scale does not rise over the fit window"
     }
-    set trimmed [llength $stages]
-
-    # stage gains and slope together
-    for {set round 1} {$round <= $rounds} {incr round} {
-        if {$round > 1} {
-            lassign [sweep $measure $codes] volts knees segments
-        }
-        if {$trimmed && ([llength $knees] < 5 || [llength $knees] > 6)} {
-            error [format "the knees of REC0 to REC4 were lost in round %d: the law shows %d" $round [llength $knees]]
-        }
-        if {[llength $segments] < $trimmed} {
-            error [format "no knee found below the last knee at %.2f dBm in round %d, though the sweep reaches %.1f dB\
-                below it" [lindex $knees 4] $round [expr {[lindex $knees 4] - $first}]]
-        }
-        foreach stage $stages segment [lrange $segments 0 $trimmed-1] {
-            dict lappend seen $stage [list [dict get $codes $stage] $segment]
-            dict set codes $stage [toward [dict get $seen $stage] $target $lim_lsb_db 15]
-        }
-        dict lappend seen slope [list [dict get $codes slope] [slope $volts]]
-        dict set codes slope [toward [dict get $seen slope] $slope_mv $slope_lsb_mv 31]
+    set e [shape $volts $volts_per_db]
+    set columns {}
+    foreach stage $stages {
+        set probed [readings [{*}$measure [dict replace $codes $stage [expr {8 + $probe}]]]]
+        lappend columns [lmap d [shape $probed $volts_per_db] e0 $e {expr {($d - $e0) / $probe}}]
+    }
+    lassign [stage_codes $e $columns] steps solution
+    foreach stage $stages dx $steps {
+        dict set codes $stage [expr {8 + $dx}]
     }
 
-    # slope alone, on the final staircase
-    lassign [sweep $measure $codes] volts knees segments
-    dict lappend seen slope [list [dict get $codes slope] [slope $volts]]
-    dict set codes slope [toward [dict get $seen slope] $slope_mv $slope_lsb_mv 31]
+    # the slope, on the trimmed stage codes, until its code stays
+    set seen {}
+    for {set round 1} {$round <= $slope_rounds} {incr round} {
+        set volts [readings [{*}$measure $codes]]
+        set fitted [slope $volts]
+        lappend seen [list [dict get $codes slope] $fitted]
+        set next [toward $seen $slope_mv $slope_lsb_mv 31]
+        if {$next == [dict get $codes slope]} {
+            break
+        }
+        dict set codes slope $next
+        if {$round == $slope_rounds} {
+            set volts [readings [{*}$measure $codes]]
+            set fitted [slope $volts]
+        }
+    }
+    set after [shape $volts [expr {$fitted / 1000.0}]]
 
-    # final sweep, and codes left at the end of their range
-    lassign [sweep $measure $codes] volts knees segments
-    set fitted [slope $volts]
-    foreach stage $stages segment [lrange $segments 0 $trimmed-1] {
-        set short [expr {($target - $segment) / $lim_lsb_db}]
-        if {([dict get $codes $stage] == 15 && $short >= 0.5) || ([dict get $codes $stage] == 0 && $short <= -0.5)} {
-            lappend notes [format "%s_CODE is at %d with a segment of %.2f dB against %.2f dB" \
-                [string toupper $stage] [dict get $codes $stage] $segment $target]
+    foreach stage $stages x $solution {
+        set code [dict get $codes $stage]
+        if {($code == 15 && $x > 7.5) || ($code == 0 && $x < -8.5)} {
+            lappend notes [format "%s_CODE is at %d, where the least-squares solution asked for %.1f" \
+                [string toupper $stage] $code [expr {8 + $x}]]
         }
     }
     set short [expr {($slope_mv - $fitted) / $slope_lsb_mv}]
     if {([dict get $codes slope] == 31 && $short >= 0.5) || ([dict get $codes slope] == 0 && $short <= -0.5)} {
         lappend notes [format "SLOPE_CODE is at %d with %.2f mV/dB" [dict get $codes slope] $fitted]
     }
-    dict merge $codes [dict create slope_mv_per_db $fitted knees $knees notes $notes]
+    if {[rms $after] > [rms $e]} {
+        lappend notes [format "the trimmed law's error of %.3f dB rms is above the %.3f dB of mid-scale" \
+            [rms $after] [rms $e]]
+    }
+    dict merge $codes [dict create slope_mv_per_db $fitted notes $notes \
+        error_before_db [rms $e] error_after_db [rms $after] peak_before_db [peak $e] peak_after_db [peak $after]]
 }
 
 # the model, called with the codes and the sweep as plusargs
@@ -333,6 +366,8 @@ if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info scri
         puts "${stage}_code = [dict get $result $stage]"
     }
     puts [format "slope_mv_per_db = %.3f" [dict get $result slope_mv_per_db]]
+    puts [format "error_before_db = %.4f\nerror_after_db = %.4f" [dict get $result error_before_db] \
+        [dict get $result error_after_db]]
     foreach note [dict get $result notes] {
         puts "note = $note"
     }

@@ -27,7 +27,8 @@ Results
 -------
 
 The table gives every row of the specification and the project's own rows at the four sign-off corners, with the
-codes of trim/codes.spice: every stage code at 8, and SLOPE_CODE 14 at every process. Every
+codes of trim/codes.spice: every stage code at 8, and SLOPE_CODE 14 at every process (the codes before the stage trim
+described under Production trim). Every
 figure comes from the sign-off run of `.ci/run` named under the table (`signoff run signoff/moult.toml`, report in
 `build/signoff/moult/spec/`), read from the figures that each run of that folder printed.
 Where a bench prints a figure at several levels or samples, the cell gives its range.
@@ -169,7 +170,9 @@ cells read the drawn core high).
 The model bench (`model`, tt) makes these runs, runs the model and the transistor chain from -55 to -10 dBm in 5 dB
 steps with the codes of its process, and prints the model's error in dB at the chain's own slope (row
 model_agreement). The model_law bench runs the model alone from -55 to -10 dBm in 1 dB steps against the line of the
-same process at 27 C and 3.3 V (stretch row conformance_45db). model/tb.sv is a self-checking testbench with known
+same process at 27 C and 3.3 V (stretch row conformance_45db), and the production trim on that line's block runs
+(row trim_codes). The block decks and the chain integrate in trapezoidal steps of at most 15 ps under klu, as the
+law bench does. model/tb.sv is a self-checking testbench with known
 answers from tests/cases/model_params.txt (`make test` runs it through tests/model.test). `make model` builds
 build/model/sweep.vvp, which prints a sweep:
 
@@ -178,33 +181,47 @@ build/model/sweep.vvp, which prints a sweep:
 Production trim
 ---------------
 
-trim/trim.tcl sets the six codes from sweeps of VOUT from -60 to 0 dBm in 1 dB steps, taken at 27 C and 3.3 V. It
-looks for the knees of the staircase where the step-to-step rise drops, each placed to a fraction of a dB by how its
-drop is shared between neighbouring readings. When it finds the knees of REC0 to REC4 and their four segments lie
-within 8 to 12 dB, LIM1_CODE to LIM4_CODE bring the segments to their mean at mid-scale, and LIM5_CODE does the same
-with the segment below the knee of REC4 when that lies 3 dB or more inside the sweep, or is held at 8 with a note.
-Otherwise the stage codes are held at 8, with a note naming the knees found. SLOPE_CODE then brings the
-least-squares slope from -45 to -10 dBm to 20 mV/dB. Once a code has moved, its steps are taken by the LSB that its
-own sweeps show, held within half and one and a half times the nominal LSB. A trim makes six sweeps: four rounds of
-stage and slope codes, one of the slope code alone and a final sweep, which gives the slope reported.
+trim/trim.tcl sets the six codes from sweeps of VOUT from -60 to 0 dBm in 1 dB steps, taken at 27 C and 3.3 V. The
+stage codes come from measured sensitivities, since this law shows no staircase of knees to read. The trim sweeps
+at mid-scale, then once with each stage code moved up by 4, and takes the offset and the slope out of each sweep
+over -50 to -10 dBm, leaving the law's shape in dB. It solves for the five code changes that best straighten the
+shape by least squares, with a ridge of 2e-5 dB squared a code squared that holds near mid-scale the codes that the
+law cannot tell apart, rounds them and tries each one code either way on the same linear model. SLOPE_CODE then
+brings the least-squares slope from -45 to -10 dBm to 20 mV/dB, in steps of the LSB that its own sweeps show once
+it has moved. A trim makes eight to ten sweeps, the last at the final codes, and reports the law error (rms and
+peak over -50 to -10 dBm) at mid-scale and trimmed. A code left at either end of its range, where the solution asks
+for more, is reported with a note.
 
 A sweep stops the trim, with a message that names the reading, when a level or a reading is missing or is not a
 number, when the levels are not -60 to 0 dBm in 1 dB steps, or when VOUT rises by less than 10 mV in a step from -50
-to -10 dBm. Flat ends and dips outside that window pass. tests/trim.test holds the cases: synthetic staircases with
-known stage errors, whose codes the trim recovers within one LSB, and the garbled sweeps of tests/cases/trim_*.txt.
+to -10 dBm. Flat ends and dips outside that window pass. tests/trim.test holds the cases: soft laws of tanh stages
+with known stage errors, the model of the typical process with stage errors planted in its parameter file
+(tests/cases/trim_model_tt.txt), the synthetic staircases with sharp knees, a sweep garbled in the middle of a trim,
+and the garbled sweeps of tests/cases/trim_*.txt. On the staircases with sharp knees equal stage gains are not the
+least-squares optimum of the law error, so the codes land more than one code from them; those cases, and one soft
+case whose code moves half as far as its error asks, stay in as listed misses (tests/misses).
 
     tclsh trim/trim.tcl vvp build/model/sweep.vvp +params=FILE
 
 runs the trim on any command that prints `pin_dbm = P` and `vout_v = V` for each level and then `sweep_done = 61`,
-with `+lim=L1,L2,L3,L4,L5 +slope=S +from=-60 +to=0 +step=1` added for each sweep. `make trim` runs it on the model of
-each process at 27 C and 3.3 V, with parameters from block runs of that process (the trim bench at tt, slow_hot and
-fast_cold), and writes trim/codes.spice, which every bench includes and which picks the codes by the corner's
-process_index. The trim bench repeats the trim and prints the number of codes that differ from the file (project
-row trim_codes, zero at one corner of each process), so stale codes fail CI.
+with `+lim=L1,L2,L3,L4,L5 +slope=S +from=-60 +to=0 +step=1` added for each sweep. The model_law bench runs it on the
+model of its process at 27 C and 3.3 V, from the same reference block runs as its law, and prints the codes and the
+number that differ from trim/codes.spice (project row trim_codes, zero at one corner of each process), so stale
+codes fail CI. `make trim` runs that bench at tt, slow_hot and fast_cold and writes trim/codes.spice, which every
+bench includes and which picks the codes by the corner's process_index.
 
-On this design the model's law rises 19 to 22 mV/dB between -50 and -10 dBm with no staircase that the trim can
-read: at tt and slow it shows three knees, at fast five whose segments are 6 to 13 dB. The stage codes therefore
-stay at 8 on every process, and the trim sets the slope (doc/failures.rst, Knees too faint for the trim).
+From `signoff sim signoff/moult.toml model_law --corner tt,slow_hot,fast_cold` and law runs at the four corners on
+the extracted core, on the sources of the stage trim, the law error over -50 to -10 dBm (model, 1 dB steps) and from
+-45 to -10 dBm at 27 C and 3.3 V (extracted core, 5 dB steps, against the stage codes at 8 and SLOPE_CODE 14):
+
+| Process | Codes LIM1 to LIM5, SLOPE | Model, mid-scale | Model, trimmed | Transistors, before | Transistors, trimmed |
+|---|---|---|---|---|---|
+| typical | 3, 11, 8, 10, 9, 13 | 0.100 dB rms, 0.257 peak | 0.055 rms, 0.155 peak | 0.174 rms, 0.330 peak | 0.124 rms, 0.211 peak |
+| slow | 2, 10, 8, 9, 10, 13 | 0.111 rms, 0.276 peak | 0.068 rms, 0.213 peak | 0.181 rms, 0.335 peak | 0.131 rms, 0.219 peak |
+| fast | 6, 11, 9, 9, 9, 13 | 0.086 rms, 0.236 peak | 0.057 rms, 0.195 peak | 0.169 rms, 0.331 peak | 0.121 rms, 0.212 peak |
+
+The transistors' slope at 27 C and 3.3 V then reads 19.82, 19.77 and 19.94 mV/dB where the model gives 20.02, 19.98
+and 20.09, since the model's slope is about 1 % high (model-corners on the pending list).
 
 Planted faults
 --------------
