@@ -37,10 +37,10 @@ vhigh high 0 pwl(0 0 25n 0 25.1n 0.2 40n 0.2 40.1n 0.0063 55n 0.0063 55.1n 0.2 7
 brf src 0 v = v(low) * sin(6.2831853 * 0.7e9 * time) + v(high) * sin(6.2831853 * 1.95e9 * time)
 rsrc src rfac 50
 cac rfac rfin 100p
-.option klu
 .control
 save [join $saves]
-* trapezoidal steps of at most 15 ps, because gear at 10 ps damps the carrier
+* trapezoidal steps of at most 15 ps, because gear at 10 ps damps the carrier; klu is left out, since it lost
+* the operating point at slow_hot and fast_cold
 option method=trap
 tran 15p 75n 0 15p
 $lets.endc

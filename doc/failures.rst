@@ -168,6 +168,13 @@ VCE bench's operating point at slow_hot
    and the vce bench reads 1.184, 1.249, 1.134 and 1.260 V at tt, slow_cold, slow_hot and fast_cold (schematic
    cells with the extracted core, signoff sim runs of the bench at each corner).
 
+VCE bench's operating point lost under klu with the trimmed codes
+   With the stage codes of the least-squares trim, the vce bench (every leaf on its schematic at 3.6 V) found no
+   operating point at slow_hot and fast_cold under klu: newton, gmin and source stepping and the ramped transient
+   operating point all failed (clean-clone CI run of commit b877536), where the same deck had converged at every
+   corner with the stage codes at 8. Without klu, in the same 15 ps trapezoidal steps, it converged at both and
+   read 1.1321 and 1.2313 V, the same as 10 ps gear steps (signoff sim runs). The vce deck no longer sets klu.
+
 Replica sinks in triode at idle
    SUM idles at 0.20 to 0.27 V, which left the cascodes of the four replica sinks at 0.06 to 0.08 V against a
    saturation voltage of 0.17 to 0.23 V, and the sinks 4.6 % under their reference at tt. A cascoded NMOS sink does

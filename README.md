@@ -325,8 +325,9 @@ integration changed:
 | ripple under klu, 20 ps gear as before | ripple, tt | 31.559 mV, 420 s | 31.559 mV, 232 s |
 
 Under klu the slow process found no operating point for the law's reference sweep after `alter vdd`, so that sweep
-now sets the supply as a parameter and resets the circuit. The vce run takes the same steps (1.1847 V at tt either
-way, 386 s against 192 s). The 20 ns levels stay, because the creep after a step (step_settle on the pending list)
+now sets the supply as a parameter and resets the circuit. The vce run takes the same steps without klu, whose
+operating point failed at slow_hot and fast_cold once the stage codes were trimmed (1.1321 and 1.2313 V there in
+trapezoidal steps as in 10 ps gear steps, 184 and 207 s against 261 and 290 s). The 20 ns levels stay, because the creep after a step (step_settle on the pending list)
 is not repaired; at 10 ns a tt level still moved 2.2 mV across its window, which the settling rows (law_settling,
 intercept_settling, model_settling) do not allow.
 
