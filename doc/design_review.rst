@@ -209,8 +209,9 @@ column gives the runs of each repair by bench and corner, on the extracted core 
        code, and f0 and Q are read between frequency points; tests/blocks.test holds known answers for the window,
        the termination, f0 and Q, the share fit and a missing or garbled dac log. The model's case file has a
        30 ohm termination, so a swap of rsource and rterm fails model/tb.sv.
-     - model_agreement at tt -0.26 to 0.13 dB (signoff sim run), short of the 0.15 dB aimed for, with the model's
-       slope about 1 % high (model-corners on the pending list).
+     - model_agreement at tt -0.26 to 0.13 dB with every stage code at 8 (signoff sim run) and -0.26 to 0.41 dB
+       with the trimmed codes in the clean-clone CI run of commit 8b16274, met but short of the 0.15 dB aimed for,
+       with the model's slope about 1 % high (model-corners on the pending list).
    * - R20
      - The model is compared with the transistors at tt alone, yet judged at every corner, and its block runs cost
        as much as a chain sweep.

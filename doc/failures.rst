@@ -477,7 +477,8 @@ Model read high from its window bookkeeping
    Q are read between the frequency points around 90 degrees. model_agreement at tt went from 0.076 to 0.325 dB
    (CI run of commit 30d22fe, chain in 10 ps gear steps) to -0.260 to 0.126 dB (signoff sim run of the model bench,
    chain and block runs in 15 ps trapezoidal steps), which leaves the model's slope about 1 % high and short of the
-   0.15 dB aimed for. At slow_hot the model reads 0.56 to 2.17 dB below the transistors from -45 to -10 dBm, and at
+   0.15 dB aimed for. With the trimmed stage codes it reads -0.26 to 0.41 dB, 8 mV high at -10 dBm (clean-clone CI
+   run of commit 8b16274). At slow_hot the model reads 0.56 to 2.17 dB below the transistors from -45 to -10 dBm, and at
    fast_cold 0.35 to 0.97 dB above them, so the model misses the drift at those corners over the whole window, not
    only below -45 dBm (signoff sim runs of the model bench at those corners with the trimmed codes).
 

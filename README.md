@@ -27,8 +27,8 @@ Results
 -------
 
 The table gives every row of the specification and the project's own rows at the four sign-off corners, with the
-codes of trim/codes.spice: every stage code at 8, and SLOPE_CODE 14 at every process (the codes before the stage trim
-described under Production trim). Every
+codes of trim/codes.spice from the production trim (LIM1_CODE to LIM5_CODE and SLOPE_CODE 3, 11, 8, 10, 9 and 13 at
+tt, 2, 10, 8, 9, 10 and 13 on the slow process and 6, 11, 9, 9, 9 and 13 on the fast). Every
 figure comes from the sign-off run of `.ci/run` named under the table (`signoff run signoff/moult.toml`, report in
 `build/signoff/moult/spec/`), read from the figures that each run of that folder printed.
 Where a bench prints a figure at several levels or samples, the cell gives its range.
@@ -41,50 +41,56 @@ every leaf on its schematic at 3.6 V.
 
 | Row | Limit | Unit | tt | slow_cold | slow_hot | fast_cold |
 |---|---|---|---|---|---|---|
-| conformance | >= -1.5, <= 1.5 | dB | -0.33 to 0.207 | -0.701 to 0.068 | -1.241 to -0.671 | -0.788 to 0.076 |
-| slope | >= 19.0, <= 21.0 | mV/dB | 20.11 | 20.39 | 20.04 | 20.71 |
-| slope_mismatch | >= 19.0, <= 21.0 | mV/dB | 19.42 to 20.21 |  |  |  |
-| function_tt | >= 50, <= 150 | mV | 93.16 to 103.8 |  |  |  |
-| function | >= 50, <= 150 | mV | 93.16 to 103.8 | 95.73 to 104.9 | 92.34 to 104 | 96.58 to 106 |
-| response_rise | <= 4.0 | ns | 2.11 | 2.18 | 3.187 | 1.432 |
-| response_fall | <= 4.0 | ns | 2.405 | 2.407 | 3.738 | 1.743 |
-| response_rise_fast (stretch) | <= 2.2 | ns | 2.11 | 2.18 | 3.187 | 1.432 |
-| response_fall_fast (stretch) | <= 2.2 | ns | 2.405 | 2.407 | 3.738 | 1.743 |
-| ripple | <= 20 | mV | 5.517 to 8.806 | 6.283 to 8.949 | 2.126 to 4.53 | 12.68 to 17.51 |
-| s11 | <= -10 | dB | -18.38 | -17.45 | -12.94 | -13.16 |
-| vce | <= 1.5 | V | 1.184 | 1.249 | 1.134 | 1.232 |
-| supply_current | <= 30 | mA | 16.22 to 18.71 |  |  |  |
+| conformance | >= -1.5, <= 1.5 | dB | -0.211 to 0.181 | -0.655 to -0.043 | -1.103 to -0.653 | -0.751 to 0.033 |
+| slope | >= 19.0, <= 21.0 | mV/dB | 19.82 | 20.1 | 19.75 | 20.4 |
+| slope_mismatch | >= 19.0, <= 21.0 | mV/dB | 19.16 to 19.93 |  |  |  |
+| function_tt | >= 50, <= 150 | mV | 94.74 to 102.2 |  |  |  |
+| function | >= 50, <= 150 | mV | 94.74 to 102.2 | 96.82 to 103.2 | 93.99 to 102 | 98.17 to 104.4 |
+| response_rise | <= 4.0 | ns | 2.111 | 2.181 | 3.187 | 1.432 |
+| response_fall | <= 4.0 | ns | 2.385 | 2.382 | 3.688 | 1.741 |
+| response_rise_fast (stretch) | <= 2.2 | ns | 2.111 | 2.181 | 3.187 | 1.432 |
+| response_fall_fast (stretch) | <= 2.2 | ns | 2.385 | 2.382 | 3.688 | 1.741 |
+| ripple | <= 20 | mV | 5.362 to 8.822 | 6.132 to 8.937 | 2.067 to 4.575 | 12.37 to 17.85 |
+| s11 | <= -10 | dB | -18.41 | -17.48 | -12.94 | -13.17 |
+| vce | <= 1.5 | V | 1.183 | 1.248 | 1.132 | 1.231 |
+| supply_current | <= 30 | mA | 16.16 to 18.63 |  |  |  |
 | startup | >= 0.95, <= 1.05 |  | 1 | 1 | 1 | 1 |
 | follower_stability | >= 45 | deg | 68.37 to 71 | 69.19 to 70.67 | 72.93 to 75.47 | 61.89 to 64.19 |
 | ztat_stability | >= 45 | deg | 57.16 | 58.73 | 57.69 | 57.98 |
-| model_agreement | >= -0.5, <= 0.5 | dB | -0.0713 to 0.1809 |  |  |  |
-| conformance_45db (stretch) | >= -1.0, <= 1.0 | dB | -0.2376 to 0.2507 | -0.5204 to 0.1282 | -4.039 to -1.165 | -0.8485 to 0.1774 |
-| intercept_balance | >= -0.25, <= 0.25 | dB | 0.019 |  |  |  |
-| intercept_settling | <= 0.5 | mV | 0.002 to 0.297 |  |  |  |
+| model_agreement | >= -0.5, <= 0.5 | dB | -0.2574 to 0.4088 |  |  |  |
+| conformance_45db (stretch) | >= -1.0, <= 1.0 | dB | -0.147 to 0.277 | -0.4127 to 0.1407 | -4.154 to -1.322 | -0.8034 to 0.3296 |
+| intercept_balance | >= -0.25, <= 0.25 | dB | 0.038 |  |  |  |
+| intercept_settling | <= 0.5 | mV | 0.004 to 0.294 |  |  |  |
 | startup_slow | >= 0.95, <= 1.05 |  | 1 | 1 | 1 | 1 |
 | limiter_drift | >= -0.1, <= 0.1 | dB | 0 | -0.1046 | -0.08562 | -0.1569 |
-| law_settling | <= 0.5 | mV | 0 to 0.156 | 0 to 0.199 | 0 to 0.282 | 0.002 to 0.107 |
-| step_swing | >= 0.5, <= 0.7 | V | 0.597 | 0.606 | 0.594 | 0.6163 |
-| step_settle | <= 0.1 | dB | 0.034 to 0.071 | 0.043 to 0.06 | 0.166 to 0.18 | 0.01 to 0.092 |
-| model_settling | <= 0.5 | mV | 0 to 0.221 |  |  |  |
+| law_settling | <= 0.5 | mV | 0 to 0.152 | 0 to 0.195 | 0 to 0.276 | 0.02 to 0.104 |
+| step_swing | >= 0.5, <= 0.7 | V | 0.5906 | 0.5995 | 0.5874 | 0.6095 |
+| step_settle | <= 0.1 | dB | 0.033 to 0.064 | 0.033 to 0.055 | 0.16 to 0.18 | 0.013 to 0.093 |
+| model_settling | <= 0.5 | mV | 0 to 0.215 |  |  |  |
 | trim_codes | <= 0 |  | 0 |  | 0 | 0 |
 | startup_bias | >= 0.05, <= 0.16 | V | 0.09215 | 0.07084 | 0.1242 | 0.07081 |
-| follower_level | <= 5 | mV | 0.0002602 to 0.0005669 | 0.0003082 to 0.001328 | 0.0004127 to 0.0006995 | 8.666e-05 to 0.001743 |
+| follower_level | <= 5 | mV | 0.0003652 to 0.0016 | 8.211e-05 to 0.002385 | 9.613e-05 to 0.0005903 | 9.057e-05 to 0.002729 |
 
-Run: `bash .ci/run` in a clean clone of commit 188bf45 on 2026-12-21, with an empty HOME. Its macro verdict was
+Run: `bash .ci/run` in a clean clone of commit 8b16274 on 2026-12-21, with an empty HOME. Its macro verdict was
 SIGNOFF OPEN, with 24 of 26 spec items passed and both planted faults caught, and the core's configuration gave
 SIGNOFF PASS. The project rows limiter_drift and step_settle were missed and stand on the pending list with their
-reasons. The ten mismatch samples of slope_mismatch read 19.42 to 20.21 mV/dB around a nominal 20.11 mV/dB.
-follower_stability reads the follower's margin at 0.6, 0.95 and 1.3 V at VOUT, at every 0 dB crossing, and
-follower_level bounds how far VOUT sits from each of those levels.
+reasons. The ten mismatch samples of slope_mismatch read 19.16 to 19.93 mV/dB around a nominal 19.82 mV/dB. The
+reference sweeps of the slow corners (27 C, 3.3 V) and mismatch sample 5 found their operating points only in the
+ramped transient operating point, which signoff notes. follower_stability reads the follower's margin at 0.6, 0.95
+and 1.3 V at VOUT, at every 0 dB crossing, and follower_level bounds how far VOUT sits from each of those levels.
 
-Against the run of commit 30d22fe, ripple and vce are now met at every corner, and the stretch row
-response_fall_fast, met then at tt (1.958 ns) and slow_cold (2.0 ns), is missed there now (2.405 and 2.407 ns).
-The filter's lower Q, which the slow_hot step needs with the compensated follower, slows the fall; its f0 cannot
-rise, because the 0.7 GHz ripple at fast_cold (17.5 mV against the locked 20 mV) grows about as f0 squared, and the
-old fall times came with that ripple over its limit (doc/failures.rst, Sallen-Key overshoot with the slower
-follower). The sweeps integrate in trapezoidal steps of at most 15 ps, which read the levels 1 to 3 mV higher than
-the 10 ps gear steps of that run, closer to 5 ps steps, so slow_hot's conformance reads -1.241 dB against -1.203 dB.
+Against the run of commit 188bf45, before the stage trim, the conformance improved at every corner (slow_hot
+-1.103 dB against -1.241 dB), while the slope fell about 1.5 % (19.82 against 20.11 mV/dB at tt), because the
+model on which the trim runs reads the slope about 1 % high and the trim sets SLOPE_CODE one code lower. The
+samples of slope_mismatch moved with it, from 19.42 to 19.16 mV/dB at the lowest, and model_agreement widened
+from -0.071 to 0.181 dB to -0.257 to 0.409 dB, the model reading 8 mV high at -10 dBm with the trimmed stage codes
+(model-corners on the pending list). Against the run of commit 30d22fe, ripple and vce are now met at every
+corner, and the stretch row response_fall_fast, met then at tt (1.958 ns) and slow_cold (2.0 ns), is missed there
+now (2.385 and 2.382 ns). The filter's lower Q, which the slow_hot step needs with the compensated follower, slows
+the fall; its f0 cannot rise, because the 0.7 GHz ripple at fast_cold (17.9 mV against the locked 20 mV) grows
+about as f0 squared, and the old fall times came with that ripple over its limit (doc/failures.rst, Sallen-Key
+overshoot with the slower follower). The sweeps integrate in trapezoidal steps of at most 15 ps, which read the
+levels 1 to 3 mV higher than the 10 ps gear steps of that run, closer to 5 ps steps.
 
 The rows limiter_drift (loaded limiter tile gain against 27 C, 0.1 dB budget a stage), startup_slow (10 ms supply
 ramp), startup_bias (settled core voltage of the startup bench's operating point, which a dead core cannot meet),
@@ -119,7 +125,7 @@ SLOPE_CODE alone, which scales the rectifier currents, so the rows that do not f
 | step_settle | 0.027 to 0.048 | 0.052 to 0.059 | 0.413 to 0.458 | |
 
 The law at the four corners from the CI run of commit 30fee1c (bench law, extracted core), drawn by `make plots`,
-which needs gnuplot (Debian's gnuplot-nox). The plots were not redrawn from the run of 188bf45.
+which needs gnuplot (Debian's gnuplot-nox). The plots were not redrawn from the run of 8b16274.
 
 ![VOUT against input power](doc/transfer.png)
 
@@ -246,7 +252,7 @@ Both from the extracted core at tt with the trimmed codes. Against supply, from 
 the 3.3 V sweep (-0.15 to -0.18 dB), and at 3.6 V 2.7 to 3.4 mV above it, so the intercept moves about 0.5 dB/V
 (10 to 11 mV/V at VOUT), evenly over the range.
 
-Against temperature, from the intercept bench in the CI run of commit 30fee1c (intercept_balance reads 0.019 dB in the run of 188bf45): the mean law error from -45 to -15 dBm at 3.3 V
+Against temperature, from the intercept bench in the CI run of commit 30fee1c (intercept_balance reads 0.038 dB in the run of 8b16274): the mean law error from -45 to -15 dBm at 3.3 V
 against the 27 C line is -8.9 mV (-0.45 dB) at -40 C and +0.6 mV (+0.03 dB) at 125 C. The intercept current
 is 0.326 mV/K on Rsum; the bench fits 0.268 mV/K as the coefficient that would put both ends level, and its row
 (intercept_balance, half their difference) reads 0.24 dB. The coefficient sits above that fit because the hot end
@@ -331,13 +337,12 @@ trapezoidal steps as in 10 ps gear steps, 184 and 207 s against 261 and 290 s). 
 is not repaired; at 10 ns a tt level still moved 2.2 mV across its window, which the settling rows (law_settling,
 intercept_settling, model_settling) do not allow.
 
-The clean-clone run named above took 72 minutes (4,332 s) on 8 cores and 344.0 minutes of CPU (20,579 s user and
-61 s system, from `time` around `bash .ci/run`), with the macro's spec check done after 3,007 s and its faults after
-1,274 s more; other runs shared the machine during part of it, so the wall time is an upper bound. That is over the
-200 CPU-minutes aimed for, which stands on the pending list (ci-time). Summed over the runs of the spec check, under
-that load, the law took 132 minutes (14 runs), model_law 67 (4), trim 28 (3), model 24 (1), startup 22 (4), ripple
-19 (4), vce 16 (4), intercept 15 (1), step 14 (4), loops 12 (4) and the rest 15; the fault that reruns the model
-bench took most of the faults' 21 minutes.
+The clean-clone run named above took 54 minutes (3,215 s) on 8 cores and 306.6 minutes of CPU (18,341 s user and
+54 s system, from `time` around `bash .ci/run`), with the macro's spec check done after 2,395 s and its faults after
+759 s more. The run of commit 188bf45, before the stage trim and the model's 15 ps steps, took 344.0 minutes of CPU,
+and that of 30d22fe 499.9. That is still over the 200 CPU-minutes aimed for, which stands on the pending list
+(ci-time). Summed over the runs of the spec check, the law took 127 minutes (14 runs), model_law 44 (4), ripple 18
+(4), startup 17 (4), vce 17 (4), model 15 (1), step 13 (4), intercept 13 (1), loops 10 (4) and the rest 12.
 
 Running it
 ----------
