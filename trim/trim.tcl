@@ -229,37 +229,33 @@ proc trim::solve {a b} {
 
 # stage code changes from mid-scale that best straighten the shape e, from each stage's shape change a code:
 # least squares with the ridge, then each code rounded and tried one either way on the same linear model
+proc trim::dot {u v} {
+    set sum 0.0
+    foreach a $u b $v {
+        set sum [expr {$sum + $a * $b}]
+    }
+    return $sum
+}
+
 proc trim::stage_codes {e columns} {
     variable ridge
     set n [llength $columns]
     set levels [llength $e]
     set a {}
     set b {}
-    foreach ci $columns {
-        set row {}
-        foreach cj $columns {
-            set sum 0.0
-            foreach u $ci v $cj {
-                set sum [expr {$sum + $u * $v}]
-            }
-            lappend row [expr {$sum / $levels}]
-        }
-        lappend a $row
-        set sum 0.0
-        foreach u $ci r $e {
-            set sum [expr {$sum - $u * $r}]
-        }
-        lappend b [expr {$sum / $levels}]
-    }
     for {set i 0} {$i < $n} {incr i} {
-        lset a $i $i [expr {[lindex $a $i $i] + $ridge}]
+        set ci [lindex $columns $i]
+        set row [lmap cj $columns {expr {[dot $ci $cj] / $levels}}]
+        lset row $i [expr {[lindex $row $i] + $ridge}]
+        lappend a $row
+        lappend b [expr {-[dot $ci $e] / $levels}]
     }
     set x [solve $a $b]
 
     set best {}
     set best_cost {}
     set tries [list [lmap dx $x {expr {[clamp [expr {8 + round($dx)}] 15] - 8}}]]
-    foreach index [lsearch -all $x *] {
+    for {set index 0} {$index < $n} {incr index} {
         set next {}
         foreach try $tries {
             foreach step {-1 0 1} {
@@ -315,10 +311,11 @@ proc trim::run {measure} {
             break
         }
         dict set codes slope $next
-        if {$round == $slope_rounds} {
-            set volts [readings [{*}$measure $codes]]
-            set fitted [slope $volts]
-        }
+    }
+    # a last sweep where the rounds ended on a code that was not swept
+    if {[lindex $seen end 0] != [dict get $codes slope]} {
+        set volts [readings [{*}$measure $codes]]
+        set fitted [slope $volts]
     }
     set after [shape $volts [expr {$fitted / 1000.0}]]
 
