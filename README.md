@@ -71,7 +71,8 @@ every leaf on its schematic at 3.6 V.
 | startup_bias | >= 0.05, <= 0.16 | V | 0.09215 | 0.07084 | 0.1242 | 0.07081 |
 | follower_level | <= 5 | mV | 0.0003652 to 0.0016 | 8.211e-05 to 0.002385 | 9.613e-05 to 0.0005903 | 9.057e-05 to 0.002729 |
 
-Run: `bash .ci/run` in a clean clone of commit 8b16274 on 2026-12-21, with an empty HOME. Its macro verdict was
+Run: `bash .ci/run` in a clean clone of commit 8740622 on 2026-12-21, with an empty HOME (every figure the same as
+in the clean-clone run of 8b16274, whose trim code it only tidies). Its macro verdict was
 SIGNOFF OPEN, with 24 of 26 spec items passed and both planted faults caught, and the core's configuration gave
 SIGNOFF PASS. The project rows limiter_drift and step_settle were missed and stand on the pending list with their
 reasons. The ten mismatch samples of slope_mismatch read 19.16 to 19.93 mV/dB around a nominal 19.82 mV/dB. The
@@ -125,7 +126,7 @@ SLOPE_CODE alone, which scales the rectifier currents, so the rows that do not f
 | step_settle | 0.027 to 0.048 | 0.052 to 0.059 | 0.413 to 0.458 | |
 
 The law at the four corners from the CI run of commit 30fee1c (bench law, extracted core), drawn by `make plots`,
-which needs gnuplot (Debian's gnuplot-nox). The plots were not redrawn from the run of 8b16274.
+which needs gnuplot (Debian's gnuplot-nox). The plots were not redrawn from the run of 8740622.
 
 ![VOUT against input power](doc/transfer.png)
 
@@ -252,7 +253,7 @@ Both from the extracted core at tt with the trimmed codes. Against supply, from 
 the 3.3 V sweep (-0.15 to -0.18 dB), and at 3.6 V 2.7 to 3.4 mV above it, so the intercept moves about 0.5 dB/V
 (10 to 11 mV/V at VOUT), evenly over the range.
 
-Against temperature, from the intercept bench in the CI run of commit 30fee1c (intercept_balance reads 0.038 dB in the run of 8b16274): the mean law error from -45 to -15 dBm at 3.3 V
+Against temperature, from the intercept bench in the CI run of commit 30fee1c (intercept_balance reads 0.038 dB in the run of 8740622): the mean law error from -45 to -15 dBm at 3.3 V
 against the 27 C line is -8.9 mV (-0.45 dB) at -40 C and +0.6 mV (+0.03 dB) at 125 C. The intercept current
 is 0.326 mV/K on Rsum; the bench fits 0.268 mV/K as the coefficient that would put both ends level, and its row
 (intercept_balance, half their difference) reads 0.24 dB. The coefficient sits above that fit because the hot end
@@ -337,9 +338,9 @@ trapezoidal steps as in 10 ps gear steps, 184 and 207 s against 261 and 290 s). 
 is not repaired; at 10 ns a tt level still moved 2.2 mV across its window, which the settling rows (law_settling,
 intercept_settling, model_settling) do not allow.
 
-The clean-clone run named above took 54 minutes (3,215 s) on 8 cores and 306.6 minutes of CPU (18,341 s user and
-54 s system, from `time` around `bash .ci/run`), with the macro's spec check done after 2,395 s and its faults after
-759 s more. The run of commit 188bf45, before the stage trim and the model's 15 ps steps, took 344.0 minutes of CPU,
+The clean-clone run named above took 47 minutes (2,828 s) on 8 cores and 274.0 minutes of CPU (16,395 s user and
+47 s system, from `time` around `bash .ci/run`), with the macro's spec check done after 2,093 s and its faults after
+686 s more; the run of 8b16274, with other runs sharing the machine, took 306.6 minutes of CPU and 54 minutes. The run of commit 188bf45, before the stage trim and the model's 15 ps steps, took 344.0 minutes of CPU,
 and that of 30d22fe 499.9. That is still over the 200 CPU-minutes aimed for, which stands on the pending list
 (ci-time). Summed over the runs of the spec check, the law took 127 minutes (14 runs), model_law 44 (4), ripple 18
 (4), startup 17 (4), vce 17 (4), model 15 (1), step 13 (4), intercept 13 (1), loops 10 (4) and the rest 12.
