@@ -152,12 +152,16 @@ the passives and bipolars with the ends of the supply and temperature ranges.
      - 3.6
      - -40
 
-The table below gives each row of the specification and the project's own rows, with the corners at which it was
-run, the value nearest its limit and where that value was found. The Source column names what was simulated. The
-whole-macro benches (law, slope, intercept, step, ripple, s11, supply and startup) run the drawn core from its
-extraction, with the bias, DAC, summer, filter and follower cells on their schematics. The limiter, loops,
-startup_slow and vce benches run leaf cells on their schematics, and the model rows run the real-number model.
-Stretch rows are printed and gate nothing. The table comes from the sign-off run of commit 30fee1c (``bash .ci/run`` in a clean clone).
+The table below gives each row of the specification and the project's own rows at the corners at which it was
+run, with the codes of the production trim given under Trim. Where a bench prints a figure at several levels or
+samples, the cell gives its range. The whole-macro benches (law, intercept, step, ripple, s11, supply and startup)
+simulate the drawn core from its extraction, with the bias, DAC, summer, filter and follower cells on their
+schematics. The model benches (model and model_law) run the real-number model on tables from block runs, and the
+model bench also runs the chain with the extracted core. The limiter, loops and startup_slow benches run leaf cells
+on their schematics, and vce runs every leaf on its schematic at 3.6 V. Stretch rows are printed and gate nothing.
+The table is the README's results table, from the sign-off run of commit 8740622 (``bash .ci/run`` in a clean clone
+on 2026-12-21, with an empty HOME), whose macro verdict was SIGNOFF OPEN with limiter_drift and step_settle missed
+(Open items).
 
 .. list-table::
    :header-rows: 1
@@ -173,91 +177,91 @@ Stretch rows are printed and gate nothing. The table comes from the sign-off run
    * - conformance
      - >= -1.5, <= 1.5
      - dB
-     - -0.32 to 0.195
-     - -0.726 to -0.19
-     - -1.211 to -0.375
-     - -0.742 to -0.048
+     - -0.211 to 0.181
+     - -0.655 to -0.043
+     - -1.103 to -0.653
+     - -0.751 to 0.033
    * - slope
      - >= 19.0, <= 21.0
      - mV/dB
-     - 19.86
-     - 19.96
-     - 19.98
-     - 20.3
+     - 19.82
+     - 20.1
+     - 19.75
+     - 20.4
    * - slope_mismatch
      - >= 19.0, <= 21.0
      - mV/dB
-     - 18.72 to 20.13
+     - 19.16 to 19.93
      -  
      -  
      -  
    * - function_tt
      - >= 50, <= 150
      - mV
-     - 92.16 to 102.1
+     - 94.74 to 102.2
      -  
      -  
      -  
    * - function
      - >= 50, <= 150
      - mV
-     - 92.16 to 102.1
-     - 93.45 to 102.4
-     - 91.28 to 108.2
-     - 94.7 to 103.7
+     - 94.74 to 102.2
+     - 96.82 to 103.2
+     - 93.99 to 102
+     - 98.17 to 104.4
    * - response_rise
      - <= 4.0
      - ns
-     - 2.025
-     - 2.232
-     - 2.947
-     - 1.429
+     - 2.111
+     - 2.181
+     - 3.187
+     - 1.432
    * - response_fall
      - <= 4.0
      - ns
-     - 2.153
-     - 2.298
-     - 3.245
-     - 1.596
+     - 2.385
+     - 2.382
+     - 3.688
+     - 1.741
    * - response_rise_fast (stretch)
      - <= 2.2
      - ns
-     - 2.025
-     - 2.232
-     - 2.947
-     - 1.429
+     - 2.111
+     - 2.181
+     - 3.187
+     - 1.432
    * - response_fall_fast (stretch)
      - <= 2.2
      - ns
-     - 2.153
-     - 2.298
-     - 3.245
-     - 1.596
+     - 2.385
+     - 2.382
+     - 3.688
+     - 1.741
    * - ripple
      - <= 20
      - mV
-     - 8.097 to 13.14
-     - 9.63 to 13.95
-     - 3.5 to 10.41
-     - 14.03 to 15.9
+     - 5.362 to 8.822
+     - 6.132 to 8.937
+     - 2.067 to 4.575
+     - 12.37 to 17.85
    * - s11
      - <= -10
      - dB
-     - -18.38
-     - -17.45
+     - -18.41
+     - -17.48
      - -12.94
-     - -13.16
+     - -13.17
    * - vce
      - <= 1.5
      - V
-     - 1.254
-     - 1.268
-     - 1.141
-     - 1.337
+     - 1.183
+     - 1.248
+     - 1.132
+     - 1.231
    * - supply_current
      - <= 30
      - mA
-     - 16.07 to 18.56
+     - 16.16 to 18.63
      -  
      -  
      -  
@@ -271,35 +275,42 @@ Stretch rows are printed and gate nothing. The table comes from the sign-off run
    * - follower_stability
      - >= 45
      - deg
-     - 92.98
-     - 86.27
-     - 103.8
-     - 82.09
+     - 68.37 to 71
+     - 69.19 to 70.67
+     - 72.93 to 75.47
+     - 61.89 to 64.19
    * - ztat_stability
      - >= 45
      - deg
-     - 60.87
-     - 62.86
-     - 61.62
-     - 61.83
+     - 57.16
+     - 58.73
+     - 57.69
+     - 57.98
    * - model_agreement
      - >= -0.5, <= 0.5
      - dB
-     - -0.0482 to 0.3841
+     - -0.2574 to 0.4088
      -  
      -  
      -  
    * - conformance_45db (stretch)
      - >= -1.0, <= 1.0
      - dB
-     - -0.2501 to 0.2605
-     - -0.5544 to -0.1358
-     - -3.17 to -0.9802
-     - -0.8756 to 0.0366
+     - -0.147 to 0.277
+     - -0.4127 to 0.1407
+     - -4.154 to -1.322
+     - -0.8034 to 0.3296
    * - intercept_balance
      - >= -0.25, <= 0.25
      - dB
-     - 0.238
+     - 0.038
+     -  
+     -  
+     -  
+   * - intercept_settling
+     - <= 0.5
+     - mV
+     - 0.004 to 0.294
      -  
      -  
      -  
@@ -315,15 +326,36 @@ Stretch rows are printed and gate nothing. The table comes from the sign-off run
      - dB
      - 0
      - -0.1046
-     - -0.0854
-     - -0.1568
+     - -0.08562
+     - -0.1569
+   * - law_settling
+     - <= 0.5
+     - mV
+     - 0 to 0.152
+     - 0 to 0.195
+     - 0 to 0.276
+     - 0.02 to 0.104
+   * - step_swing
+     - >= 0.5, <= 0.7
+     - V
+     - 0.5906
+     - 0.5995
+     - 0.5874
+     - 0.6095
    * - step_settle
      - <= 0.1
      - dB
-     - 0.028 to 0.046
-     - 0.05 to 0.06
-     - 0.407 to 0.461
-     - 0.02 to 0.118
+     - 0.033 to 0.064
+     - 0.033 to 0.055
+     - 0.16 to 0.18
+     - 0.013 to 0.093
+   * - model_settling
+     - <= 0.5
+     - mV
+     - 0 to 0.215
+     -  
+     -  
+     -  
    * - trim_codes
      - <= 0
      -  
@@ -331,6 +363,20 @@ Stretch rows are printed and gate nothing. The table comes from the sign-off run
      -  
      - 0
      - 0
+   * - startup_bias
+     - >= 0.05, <= 0.16
+     - V
+     - 0.09215
+     - 0.07084
+     - 0.1242
+     - 0.07081
+   * - follower_level
+     - <= 5
+     - mV
+     - 0.0003652 to 0.0016
+     - 8.211e-05 to 0.002385
+     - 9.613e-05 to 0.0005903
+     - 9.057e-05 to 0.002729
 
 Transfer function
 -----------------
@@ -341,39 +387,15 @@ VOUT follows
 
 where S is the slope in mV/dB, P\ :sub:`in` the available input power in dBm and P\ :sub:`0` the intercept, the
 input power at which the fitted line crosses 0 V. The law bench fits the line from -45 to -10 dBm in 5 dB steps,
-and the law rows judge each level against the line of the same process at 27 C and 3.3 V. At tt the CI run of
-commit b23479f (``bash .ci/run`` in a clean clone, slope bench, extracted core, mid-scale codes) gave 20.19 mV/dB and
-an intercept of -69.7 dBm, from these levels:
-
-.. list-table::
-   :header-rows: 1
-   :widths: 20 20
-
-   * - Pin (dBm)
-     - VOUT (V)
-   * - -45
-     - 0.4951
-   * - -40
-     - 0.5990
-   * - -35
-     - 0.7031
-   * - -30
-     - 0.8048
-   * - -25
-     - 0.9072
-   * - -20
-     - 1.0073
-   * - -15
-     - 1.1058
-   * - -10
-     - 1.1995
+and the law rows judge each level against the line of the same process at 27 C and 3.3 V. The transfer at 1.95 GHz
+with the trimmed codes is given under Frequency.
 
 Supply and temperature
 ----------------------
 
 Every figure in this table was taken on the extracted core with the trimmed codes. The supply runs are
-``signoff sim signoff/moult.toml law --corner tt --at vdd=3.0,3.6`` on commit 30fee1c, and the temperature figures
-come from the intercept bench and the slope bench of the CI run named above.
+``signoff sim signoff/moult.toml law --corner tt --at vdd=3.0,3.6`` on commit 30fee1c, and the slopes at the slow
+corners come from the law bench of the sign-off run of commit 8740622 named under Electrical characteristics.
 
 .. list-table::
    :header-rows: 1
@@ -388,20 +410,13 @@ come from the intercept bench and the slope bench of the CI run named above.
    * - VDD from 3.3 to 3.6 V, tt, 27 C
      - VOUT 2.7 to 3.4 mV higher at every level (+0.14 to +0.17 dB)
      - law bench, supply runs
-   * - 27 to -40 C, tt, 3.3 V
-     - VOUT moves by -8.9 mV on average from -45 to -15 dBm (-0.45 dB)
-     - intercept bench, CI run
-   * - 27 to 125 C, tt, 3.3 V
-     - VOUT moves by +0.6 mV on average from -45 to -15 dBm (+0.03 dB)
-     - intercept bench, CI run
    * - -40 to 125 C, ss with wcs passives, 3.0 V
-     - slope 19.96 mV/dB at -40 C and 19.98 mV/dB at 125 C
-     - slope bench at slow_cold and slow_hot, CI run
+     - slope 20.1 mV/dB at -40 C and 19.75 mV/dB at 125 C
+     - law bench at slow_cold and slow_hot, sign-off run
 
 The supply moves the intercept by about 0.5 dB/V (10 to 11 mV/V at VOUT), and the slope by 0.02 mV/dB between 3.0
-and 3.6 V. In the CI run the intercept current gives 0.326 mV/K on Rsum. The intercept bench fits 0.268 mV/K as the
-coefficient that would put both temperature ends level at tt, and its row (intercept_balance) reads 0.24 dB. The
-coefficient is set above that fit, because the hot end of the slow corners reads lower than tt's.
+and 3.6 V. Against temperature at tt and 3.3 V, intercept_balance reads 0.038 dB in the sign-off run of commit
+8740622, so both temperature ends sit about equally far from the 27 C line.
 
 Frequency
 ---------
@@ -495,8 +510,9 @@ fast_cold).
 The codes come from the production trim on the model (signoff sim runs of the model_law bench at tt, slow_hot and
 fast_cold), written into trim/codes.spice by trim/codes.tcl. The model_law bench of every CI run repeats the trim and
 counts the codes that differ (row trim_codes). On the extracted core at 27 C and 3.3 V the trim takes the law error
-from -45 to -10 dBm from 0.174 to 0.124 dB rms at tt, 0.181 to 0.131 dB at slow and 0.169 to 0.121 dB at fast, and
-the slope reads 19.82, 19.77 and 19.94 mV/dB, about 1 % below the model's.
+from -45 to -10 dBm from 0.174 to 0.124 dB rms at tt and 0.181 to 0.131 dB at slow (fast: withdrawn, since the
+earlier figure was not reproduced on the landed design), and the slope reads 19.82, 19.77 and 19.94 mV/dB, about
+1 % below the model's.
 
 Layout
 ------
@@ -552,7 +568,7 @@ the other cells on their schematics.
 Open items
 ----------
 
-These items of signoff/pending are still open, each with its reason there.
+These are the items of signoff/pending as they stand, each with its reason there in one sentence.
 
 .. list-table::
    :header-rows: 1
@@ -561,21 +577,24 @@ These items of signoff/pending are still open, each with its reason there.
    * - Item
      - Reason
    * - limiter_drift
-     - The loaded limiter tile drifts past its budget of 0.1 dB a stage against 27 C at fast_cold and slow_cold
-       (schematic). At -40 C the npn13G2 emitter resistance alone takes about -0.11 dB a stage.
+     - The loaded limiter tile drifts past its budget of 0.1 dB a stage against 27 C, -0.157 dB at fast_cold and
+       -0.105 dB at slow_cold (schematic), because the npn13G2 emitter resistance term (gm re, about 0.036 at
+       27 C) rises 29 % at -40 C while the tail current is nearly flat in temperature.
    * - step_settle
-     - At slow_hot VOUT is still more than 0.1 dB from its final value 10 ns after each step (extracted core). The
-       cause is not traced, and the Sallen-Key filter, slowest there, is the first suspect.
-   * - slope_mismatch
-     - Over ten fixed-seed mismatch samples at tt the slope reads 18.72 to 20.13 mV/dB with the trimmed codes, one
-       sample below 19 mV/dB. At mid-scale codes, 0.4 mV/dB higher, every sample met the row.
+     - At slow_hot VOUT is still 0.160 and 0.180 dB from its final value 10 ns after the rise and the fall
+       (extracted core, met at the other corners), from the filter's damping with the real follower and the kicks
+       of the fold cascode bias and NC, after three recorded attempts.
    * - conformance-margin
-     - The law meets the conformance limit at every corner, but its margin at slow_hot is short of the 0.5 dB
-       aimed for, because one intercept coefficient cannot follow both the tt ends and the slow corners.
+     - The law meets the conformance limit at every corner, but at slow_hot it reads -1.103 to -0.653 dB, a margin
+       of 0.40 dB, short of the 0.5 dB aimed for, because the wcs resistors and the 3.0 V supply take the hot end of
+       the slow corners lower than tt's.
    * - crossed-op
-     - At the crossing ff_hot_high_wcs, outside the sign-off corners, the whole macro finds no operating point.
+     - At the crossing ff_hot_high_wcs (fast MOS, wcs passives and HBT, 125 C, 3.6 V), outside the sign-off
+       corners, the whole macro finds no operating point.
    * - model-corners
-     - The model reads up to 2.2 dB below the transistors at slow_hot and up to 1.0 dB above them at fast_cold, and
-       its slope is about 1 % high at tt.
+     - The real-number model reads 0.56 to 2.17 dB below the extracted transistors at slow_hot and 0.35 to 0.97 dB
+       above them at fast_cold, and its slope is about 1 % high at tt, which sets SLOPE_CODE one code low; the cause
+       is not traced.
    * - ci-time
-     - The CI run takes longer than the 60 minutes aimed for on 8 cores.
+     - The clean-clone CI run of commit 8740622 took 274.0 CPU-minutes and 47 minutes on 8 cores, against the 200
+       CPU-minutes and 35 minutes aimed for, so a machine of two cores would need about 2.3 hours.

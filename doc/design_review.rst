@@ -199,7 +199,8 @@ column gives the runs of each repair by bench and corner, on the extracted core 
      - tests/trim.test: soft laws and the tt model with planted stage errors, whose law error the trim lowers; the
        sharp-knee staircases and one soft single-stage case are listed misses (tests/misses). trim_codes on the
        model_law bench. On the extracted core the trimmed codes take the law error at 27 C and 3.3 V from 0.17 to
-       0.12 dB rms at every process (README, Production trim).
+       0.12 dB rms at tt and from 0.18 to 0.13 dB at slow (README, Production trim; fast: withdrawn, since the
+       earlier figure was not reproduced on the landed design).
    * - R19
      - The model read about 0.3 dB high at tt, because blocks::fundamental divides by the whole window but
        integrates only between the samples inside it, and the two idle currents left on Rsum are not scaled with
@@ -230,8 +231,9 @@ column gives the runs of each repair by bench and corner, on the extracted core 
    * - R23
      - The datasheet mixed figures of three runs and did not mark their source or status.
      - misleads the user
-     - Not repaired yet.
-     - open.
+     - Characteristics and Open items follow the run of commit 8740622; figures no run of the landed design gave
+       are withdrawn.
+     - open: the frequency, supply, layout and plot figures come from older runs.
 
 Review of the repairs
 ---------------------

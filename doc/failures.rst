@@ -460,13 +460,14 @@ Stage trim from measured sensitivities
    out of each sweep over -50 to -10 dBm and solves for the codes by least squares with a ridge toward mid-scale.
    On the model it took the law error from 0.100 to 0.055 dB rms at tt (0.257 to 0.155 dB peak), from 0.111 to
    0.068 dB at slow and from 0.086 to 0.057 dB at fast, with codes 3, 11, 8, 10 and 9 at tt. On the extracted core
-   at 27 C and 3.3 V the law from -45 to -10 dBm in 5 dB steps went from 0.174 to 0.124 dB rms at tt, 0.181 to
-   0.131 dB at slow and 0.169 to 0.121 dB at fast, but the trimmed slope read 19.82 mV/dB at tt where the model gave
-   20.02, because the model's slope is about 1 % high, one SLOPE_CODE. The ten mismatch samples then read 19.16 to
-   19.93 mV/dB (signoff sim runs of the law bench with the new codes). On the synthetic staircases with sharp knees
-   the least-squares optimum is not equal stage gains, so those test cases stay as listed misses. The ridge of
-   2e-5 dB squared a code squared was chosen from runs at 5e-6 to 5e-5 on the tt model with planted errors: below
-   it LIM1 ran to code 0 on the nominal part, above it the law error fell less than half as far.
+   at 27 C and 3.3 V the law from -45 to -10 dBm in 5 dB steps went from 0.174 to 0.124 dB rms at tt and 0.181 to
+   0.131 dB at slow (fast: withdrawn, since the earlier figure was not reproduced on the landed design), but the
+   trimmed slope read 19.82 mV/dB at tt where the model gave 20.02, because the model's slope is about 1 % high,
+   one SLOPE_CODE. The ten mismatch samples then read 19.16 to 19.93 mV/dB (signoff sim runs of the law bench with
+   the new codes). On the synthetic staircases with sharp knees the least-squares optimum is not equal stage gains,
+   so those test cases stay as listed misses. The ridge of 2e-5 dB squared a code squared was chosen from runs at
+   5e-6 to 5e-5 on the tt model with planted errors: below it LIM1 ran to code 0 on the nominal part, above it the
+   law error fell less than half as far.
 
 Model read high from its window bookkeeping
    blocks::fundamental integrated only between the samples inside a window but divided by the whole window, so a

@@ -34,8 +34,8 @@ figure comes from the sign-off run of `.ci/run` named under the table (`signoff 
 Where a bench prints a figure at several levels or samples, the cell gives its range.
 
 The whole-macro benches (law, intercept, step, ripple, s11, supply and startup) simulate the drawn core from
-its extraction, with the bias, DAC, summer, filter and follower cells on their schematics. The model benches (model,
-model_law and trim) run the real-number model on tables from block runs, and the model bench also runs the chain
+its extraction, with the bias, DAC, summer, filter and follower cells on their schematics. The model benches (model
+and model_law) run the real-number model on tables from block runs, and the model bench also runs the chain
 with the extracted core. The limiter, loops and startup_slow benches run leaf cells on their schematics, and vce runs
 every leaf on its schematic at 3.6 V.
 
@@ -132,18 +132,7 @@ which needs gnuplot (Debian's gnuplot-nox). The plots were not redrawn from the 
 
 ![Law error against the 27 C, 3.3 V line](doc/law_error.png)
 
-The transfer curve at tt from the same run (bench law, extracted core):
-
-| Pin (dBm) | VOUT (V) |
-|---|---|
-| -45 | 0.6124 |
-| -40 | 0.7142 |
-| -35 | 0.8178 |
-| -30 | 0.9192 |
-| -25 | 1.0213 |
-| -20 | 1.1209 |
-| -15 | 1.2187 |
-| -10 | 1.3117 |
+The transfer at 1.95 GHz with the trimmed codes is given in the datasheet, under Frequency.
 
 Real-number model
 -----------------
@@ -225,7 +214,7 @@ the extracted core, on the sources of the stage trim, the law error over -50 to 
 |---|---|---|---|---|---|
 | typical | 3, 11, 8, 10, 9, 13 | 0.100 dB rms, 0.257 peak | 0.055 rms, 0.155 peak | 0.174 rms, 0.330 peak | 0.124 rms, 0.211 peak |
 | slow | 2, 10, 8, 9, 10, 13 | 0.111 rms, 0.276 peak | 0.068 rms, 0.213 peak | 0.181 rms, 0.335 peak | 0.131 rms, 0.219 peak |
-| fast | 6, 11, 9, 9, 9, 13 | 0.086 rms, 0.236 peak | 0.057 rms, 0.195 peak | 0.169 rms, 0.331 peak | 0.121 rms, 0.212 peak |
+| fast | 6, 11, 9, 9, 9, 13 | 0.086 rms, 0.236 peak | 0.057 rms, 0.195 peak | 0.169 rms, 0.331 peak | withdrawn, since the earlier figure was not reproduced on the landed design |
 
 The transistors' slope at 27 C and 3.3 V then reads 19.82, 19.77 and 19.94 mV/dB where the model gives 20.02, 19.98
 and 20.09, since the model's slope is about 1 % high (model-corners on the pending list).
@@ -253,12 +242,9 @@ Both from the extracted core at tt with the trimmed codes. Against supply, from 
 the 3.3 V sweep (-0.15 to -0.18 dB), and at 3.6 V 2.7 to 3.4 mV above it, so the intercept moves about 0.5 dB/V
 (10 to 11 mV/V at VOUT), evenly over the range.
 
-Against temperature, from the intercept bench in the CI run of commit 30fee1c (intercept_balance reads 0.038 dB in the run of 8740622): the mean law error from -45 to -15 dBm at 3.3 V
-against the 27 C line is -8.9 mV (-0.45 dB) at -40 C and +0.6 mV (+0.03 dB) at 125 C. The intercept current
-is 0.326 mV/K on Rsum; the bench fits 0.268 mV/K as the coefficient that would put both ends level, and its row
-(intercept_balance, half their difference) reads 0.24 dB. The coefficient sits above that fit because the hot end
-of the slow corners reads lower than tt's (doc/failures.rst, Law low at slow_hot after the intercept coefficient was
-halved).
+Against temperature, from the intercept bench of the clean-clone run of commit 8740622 named under Results:
+intercept_balance (half the difference of the mean law errors from -45 to -15 dBm at -40 and 125 C, 3.3 V, against
+the 27 C line) reads 0.038 dB in that run, so both temperature ends sit about equally far from the 27 C line.
 
 Across the band at tt with the trimmed codes (`make frequencies` on commit 30fee1c, extracted core) the slope reads
 20.98 mV/dB at 0.7 GHz, 19.86 at 1.95 GHz and 19.48 at 2.7 GHz, and the intercept -76.5, -76.5 and -75.2 dBm.
