@@ -416,7 +416,7 @@ corners come from the law bench of the sign-off run of commit 8740622 named unde
 
 The supply moves the intercept by about 0.5 dB/V (10 to 11 mV/V at VOUT), and the slope by 0.02 mV/dB between 3.0
 and 3.6 V. Against temperature at tt and 3.3 V, intercept_balance reads 0.038 dB in the sign-off run of commit
-8740622, so both temperature ends sit about equally far from the 27 C line.
+8740622 (intercept bench, extracted core), so both temperature ends sit about equally far from the 27 C line.
 
 Frequency
 ---------
@@ -509,10 +509,10 @@ fast_cold).
 
 The codes come from the production trim on the model (signoff sim runs of the model_law bench at tt, slow_hot and
 fast_cold), written into trim/codes.spice by trim/codes.tcl. The model_law bench of every CI run repeats the trim and
-counts the codes that differ (row trim_codes). On the extracted core at 27 C and 3.3 V the trim takes the law error
-from -45 to -10 dBm from 0.174 to 0.124 dB rms at tt and 0.181 to 0.131 dB at slow (fast: withdrawn, since the
-earlier figure was not reproduced on the landed design), and the slope reads 19.82, 19.77 and 19.94 mV/dB, about
-1 % below the model's.
+counts the codes that differ (row trim_codes). On the extracted core at 27 C and 3.3 V (law runs on the sources of
+the stage trim, as in the README's Production trim) the trim takes the law error from -45 to -10 dBm from 0.174 to
+0.124 dB rms at tt and 0.181 to 0.131 dB at slow (fast: withdrawn, since the earlier figure was not reproduced on the
+landed design), and the slope reads 19.82, 19.77 and 19.94 mV/dB, about 1 % below the model's.
 
 Layout
 ------
@@ -578,23 +578,23 @@ These are the items of signoff/pending as they stand, each with its reason there
      - Reason
    * - limiter_drift
      - The loaded limiter tile drifts past its budget of 0.1 dB a stage against 27 C, -0.157 dB at fast_cold and
-       -0.105 dB at slow_cold (schematic), because the npn13G2 emitter resistance term (gm re, about 0.036 at
-       27 C) rises 29 % at -40 C while the tail current is nearly flat in temperature.
+       -0.105 dB at slow_cold (schematic, sign-off run of 8740622), because the npn13G2 emitter resistance term
+       (gm re, about 0.036 at 27 C) rises 29 % at -40 C while the tail current is nearly flat in temperature.
    * - step_settle
-     - At slow_hot VOUT is still 0.160 and 0.180 dB from its final value 10 ns after the rise and the fall
-       (extracted core, met at the other corners), from the filter's damping with the real follower and the kicks
-       of the fold cascode bias and NC, after three recorded attempts.
+     - At slow_hot VOUT is still 0.160 and 0.180 dB from its final value 10 ns after the rise and the fall (extracted
+       core, sign-off run of 8740622, met at the other corners), from the filter's damping with the real follower and
+       the kicks of the fold cascode bias and NC, after three recorded attempts.
    * - conformance-margin
-     - The law meets the conformance limit at every corner, but at slow_hot it reads -1.103 to -0.653 dB, a margin
-       of 0.40 dB, short of the 0.5 dB aimed for, because the wcs resistors and the 3.0 V supply take the hot end of
-       the slow corners lower than tt's.
+     - The law meets the conformance limit at every corner, but at slow_hot it reads -1.103 to -0.653 dB (extracted
+       core, sign-off run of 8740622), a margin of 0.40 dB, short of the 0.5 dB aimed for, because the wcs resistors
+       and the 3.0 V supply take the hot end of the slow corners lower than tt's.
    * - crossed-op
-     - At the crossing ff_hot_high_wcs (fast MOS, wcs passives and HBT, 125 C, 3.6 V), outside the sign-off
-       corners, the whole macro finds no operating point.
+     - At the crossing ff_hot_high_wcs (fast MOS, wcs passives and HBT, 125 C, 3.6 V), outside the sign-off corners,
+       the whole macro finds no operating point.
    * - model-corners
      - The real-number model reads 0.56 to 2.17 dB below the extracted transistors at slow_hot and 0.35 to 0.97 dB
-       above them at fast_cold, and its slope is about 1 % high at tt, which sets SLOPE_CODE one code low; the cause
-       is not traced.
+       above them at fast_cold (signoff sim runs of the model bench at those corners), and its slope is about 1 %
+       high at tt, which sets SLOPE_CODE one code low; the cause is not traced.
    * - ci-time
      - The clean-clone CI run of commit 8740622 took 274.0 CPU-minutes and 47 minutes on 8 cores, against the 200
        CPU-minutes and 35 minutes aimed for, so a machine of two cores would need about 2.3 hours.

@@ -330,6 +330,10 @@ The clean-clone run named above took 47 minutes (2,828 s) on 8 cores and 274.0 m
 and that of 30d22fe 499.9. That is still over the 200 CPU-minutes aimed for, which stands on the pending list
 (ci-time). Summed over the runs of the spec check, the law took 127 minutes (14 runs), model_law 44 (4), ripple 18
 (4), startup 17 (4), vce 17 (4), model 15 (1), step 13 (4), intercept 13 (1), loops 10 (4) and the rest 12.
+The clean-clone run of commit 2b81752, which changes documents only, printed the same results table in 18 minutes
+(1,079 s) and 103.6 minutes of CPU (6,195 s user and 22 s system) on another, unloaded machine of 8 cores, where the
+tt law sweep took 150 s of analysis against about 370 s. The landing CI run of commit 8816b16 took 2,787 s, so
+ci-time stays on the pending list until a run on CI's own machine meets it.
 
 Running it
 ----------
